@@ -1,0 +1,41 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/abbdsm.toml
+PYTHON ?= python3
+VIN ?= 0.9
+CORNER ?= tt
+export PDK_ROOT ?= /opt/pdk
+export PYTHONDONTWRITEBYTECODE := 1
+
+.PHONY: all tools test unit signoff pending mod bench clean
+
+all: test
+
+tools:
+	@scripts/tools.sh
+
+# the whole check: unit tests of the measurement code, then signoff on every configuration,
+# then the open items; the pending list is printed whatever the verdict
+test: tools unit
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "== signoff/pending: open items"; cat signoff/pending; exit $$status
+
+unit: tools
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+signoff: tools
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending: open items"
+	@cat signoff/pending
+
+# the modulator on transistors for one dc input: make mod VIN=1.15
+mod: tools
+	$(SIGNOFF) sim $(CONFIG) mod --corner $(CORNER) --at v_in=$(VIN)
+
+# one bench at one corner: make bench BENCH=int1_loop CORNER=ss_cold
+bench: tools
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was read before design work by reviewers who had no part in it and got only the
+requirements and the plan. They worked concrete cases through it by hand and with numpy runs of
+the loop's difference equations; no circuit was simulated in the review. Every finding below was
+fixed in the plan before the circuits were drawn. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The SNDR measurement summed noise from bin 2 under a 4-term Blackman-Harris window, whose
+       DC lobe reaches bin 3. On the ideal loop at -3 dBFS, 2^16 points, a 1 mV input offset
+       dropped the figure from 94.5 dB to 62.1 dB, and raw 0/1 bits gave 8 dB.
+     - serious
+     - Bits are mapped to +1/-1, the tone's bins +-5 are left out, and noise is summed from bin 6
+       to 2 kHz (95.1 dB at 1 mV in the same case).
+     - Not built yet: the model and its SNDR measurement are later work, listed in
+       signoff/pending (row sndr).
+   * - R2
+     - The drive bench held out at 0.9 V with integrator 1 in reset, which ties inn to out while
+       inp is at 0.5 V. The op-amp then sinks in every state, so the sourcing figure never
+       sources, and the quiescent reference is a saturated state.
+     - serious
+     - Quiescent current is read closed loop at rest, with out at 0.9 V through a DC-only path.
+       Peak current is read with inn overdriven 100 mV each way about vgnd while out is held at
+       0.9 V.
+     - Bench ota1_drive (rows peak_source, peak_sink); the test of meas/drive.py fails an upward
+       overdrive that sinks.
+   * - R3
+     - The loop benches froze the integrator in p2 with no DC path from out to the summing node,
+       so the operating point was set by leakage and gmin and the AC phase meant nothing.
+     - serious
+     - A DC-only path (1000 H with a DC source, bench parts) sets out at 0.5, 0.9 and 1.33 V in
+       turn. Each level is printed, and a level more than 20 mV off writes an error that voids
+       the run.
+     - Benches int1_loop and int2_loop (rows pm_int1, pm_int2).
+   * - R4
+     - A reset that shorted Ci left both outputs at 0.5 V. At 1.15 V in, y1 then peaked at
+       1.63 V, above vdda at the slow corners, and the start-up ran into the measured bits. The
+       latch kept its last bit while en was low.
+     - serious
+     - While en is low each summing node is tied to vgnd and each output to vcm with the
+       op-amps off, so both outputs start at 0.9 V. The comparator latch is cleared, so bs is
+       low.
+     - Bench mod starts from en low, prints bs before en rises and the peak and low of y1 and
+       y2. An en off-on run is not built yet.
+   * - R5
+     - Normal-Vt transmission gates at 1.62 V, ss, -40 C barely conduct near 0.9 V (estimated
+       58 kohm, up to 540 kohm at the top of the threshold spread). A constant settling error
+       cancels in the DC density, so no locked row would see it.
+     - serious
+     - Switches with both terminals driven (vin, vcm, y1, vrefp, vrefn) are lvt transmission
+       gates. Switches on a summing node stay normal-Vt.
+     - Bench sw_ron and the project's row switch_tau: (Ron + 1 kohm) x Cs1 at most 40 ns at
+       every corner.
+   * - R6
+     - The PMOS translinear stack needs about 1.75 V at 1.62 V and -40 C when the floating PMOS
+       carries body effect, so its sink leaves saturation and quiescent current, gm2, phase
+       margin and settling fall together.
+     - serious
+     - The PMOS replica and the floating PMOS each sit in a well tied to their own source, at
+       low overdrive.
+     - Bench ota_headroom and the project's row stack_headroom: sink Vds at least 100 mV at
+       every corner, with op-amp 1's quiescent current printed.
+   * - R7
+     - The crossings set the passives only at typical. Slow transistors with low passives can
+       put the nulling zero in the right half-plane (Rz x gm2 = 0.93 in the worked case).
+     - serious
+     - The crossings include ss with low passives and ff with high passives. If the phase
+       margin falls under 55 degrees there, Rz tracks 1/gm2 and the case becomes a row.
+     - Not run yet: the crossing runs of int1_loop, int2_loop and int1_settle are listed in
+       signoff/pending.
+   * - R8
+     - At ss_hot the integrator 1 loop crossed unity near 3.9 MHz, so 0.1 % settling took about
+       425 ns against 450 ns.
+     - minor
+     - Op-amp 1 is budgeted for at least 8 MHz of gain-bandwidth at ss_hot.
+     - Benches int1_settle and int1_loop (rows settle_int1, pm_int1).
+   * - R9
+     - The settling bench timed only a rising step, which the output PMOS sources. The sunk step
+       near y1's low end was never timed.
+     - minor
+     - The bench reports the worse of a rising and a falling 0.25 V output step.
+     - Bench int1_settle (row settle_int1); the test of meas/settle.py takes the worse step in
+       both orders.
+   * - R10
+     - Agreement at four corners with the DC benches makes 21 transistor runs of 161 us, 1.6 to
+       5 minutes each, and benches share no results.
+     - minor
+     - One DC point runs in one ngspice process, so the cores share them. The CPU time of one
+       modulator run at tt and of the whole CI run are recorded in the README.
+     - README, section Run time.
+   * - R11
+     - The noise budget's rows added to 11.0 uV, not 10.7 uV. kT/C is worst at ff_hot (MIM low,
+       Cs1 0.89 pF). Quantisation noise of the ideal loop varies 3.4 to 6.1 uV with the seed.
+       The area left out the Miller capacitor.
+     - minor
+     - The budget was corrected to 11.4 uV (86.8 dB) at the worst corner, and the area to
+       include the Miller capacitor.
+     - Not built yet: the model's sndr row, listed in signoff/pending.
+
+Found sound in the same review: charge signs, DAC polarity and the negative feedback, the noise
+transfer function (1 - z^-1)^2, the swings and the density while y2 clips, the 22-bit sinc3, the
+current budget, the offset estimate and the finite-gain leakage.

@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# installs what the benches use from debian where it is missing; signoff and the kit cannot be
+# installed here, so their absence is an error
+set -euo pipefail
+
+missing=()
+command -v python3 >/dev/null || missing+=(python3)
+command -v stdbuf >/dev/null || missing+=(coreutils)
+command -v ngspice >/dev/null || missing+=(ngspice)
+if [ "${#missing[@]}" -gt 0 ]; then
+    sudo=""
+    [ "$(id -u)" = 0 ] || sudo="sudo"
+    $sudo apt-get update
+    DEBIAN_FRONTEND=noninteractive $sudo apt-get install -y --no-install-recommends "${missing[@]}"
+fi
+
+command -v signoff >/dev/null || { echo "error: the signoff command is not installed" >&2; exit 1; }
+kit="${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
+[ -f "$kit" ] || { echo "error: sky130A not found ($kit)" >&2; exit 1; }

@@ -1,0 +1,109 @@
+# abbdsm
+
+abbdsm is a second-order, single-bit switched-capacitor delta-sigma modulator for the
+housekeeping ADC of a SKY130 power-management chip, on sky130A 1.8 V devices. It takes a
+single-ended input of 0.4 to 1.4 V and gives a 1-bit stream of density (vin - 0.4 V)/1.0 V at a
+1 MHz clock, aiming at 84 dB SNDR in a 2 kHz band. A sinc3 decimator by 128 will follow.
+
+Two non-inverting integrators sample against 0.9 V onto a 0.5 V virtual ground. Each op-amp is
+a two-stage Miller amplifier whose PMOS input pair drives a class-AB common-source output. A
+floating control pair, biased by diode-connected replica stacks through translinear loops, sets
+both output gates, so the output can source and sink many times its quiescent current.
+
+## Block diagram
+
+```
+                  vrefp, vrefn (p2p, p2n)          vrefp, vrefn, vcm
+                        |                              |
+   vin --1k--> +--------v---------+   y1   +-----------v-------+   y2   +-----------+
+               | integ1           |------->| integ2            |------->| cmp       |--+--> bs
+               | Cs1 1 pF         |        | Cs2 0.25 pF       |        | StrongARM |  |
+               | Ci1 4 pF         |        | Cd2 0.125 pF      |  vcm ->| SR latch  |  |
+               | op-amp 1         |        | Ci2 1 pF, op-amp 2|        +-----^-----+  |
+               +--------^---------+        +---------^---------+              | p1     |
+                        |   p1 p1e p2 p2p p2n rst    |                        |        |
+               +--------+----------------------------+------------------------+--+     |
+   clk, en --->| phases                                                          |<----+ d
+               +-----------------------------------------------------------------+
+   ibias ----->| bias |---> ib1 (5 uA), ib2 (2.5 uA)
+```
+
+The loop is `y1 += (vin - vdac)/4`, `y2 += (y1 - vcm)/4 - (vdac - vcm)/8`, `d = y2 > vcm`,
+with `vdac` = 1.4 V when d = 1 and 0.4 V otherwise.
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), with junction areas and
+estimated wire loads, in the whole `signoff run signoff/abbdsm.toml` of this revision
+(ngspice 45, sky130A). The worst corner of the four is given.
+
+| row | specification | figure | worst at |
+|---|---|---|---|
+| pm_int1, integrator 1 loop phase margin | at least 55 deg | 84.6 deg | ff_hot |
+| pm_int2, integrator 2 loop phase margin | at least 55 deg | 82.8 deg | ff_hot |
+| settle_int1, 0.1 % settling of a 0.25 V step | at most 450 ns | 186 ns | ss_hot |
+| peak_source, sourced peak over quiescent | at least 5 | 31.5 | ss_hot |
+| peak_sink, sunk peak over quiescent | at least 5 | 7.6 | ff_hot |
+| offset_sigma, op-amp 1, 40 samples at tt | at most 2 mV | 1.59 mV | tt |
+| dc_115, weighted mean at 1.15 V | 0.73 to 0.77 | 0.7469 to 0.7512 | ff_hot, ss_hot |
+| function_tt, error of the weighted mean, 5 inputs | at most 0.02 | 0.0036 | tt, 1.35 V |
+| function_corners, error, 3 inputs | at most 0.02 | 0.0082 | ss_hot, 1.35 V |
+| current, analog supply at tt | at most 250 uA | 96.5 uA | tt, 0.45 V |
+| stack_headroom, class-AB PMOS stack sink Vds (own row) | at least 100 mV | 474 mV | ss_cold |
+| switch_tau, (Ron + 1 kohm) x Cs1 (own row) | at most 40 ns | 10.2 ns | ss_cold |
+| offset_sigma_stretch | at most 1.2 mV | 1.59 mV, missed | tt |
+
+Not built yet, and listed in `signoff/pending`: the model and its SNDR and agreement rows, the
+decimator and its rows, the layouts of integ1 and integ2 (the rows that the specification holds
+extracted are met here on the schematic only), and the four planted faults.
+
+## Getting started
+
+The project needs these tools on the machine: `signoff`, the project's sign-off command (its
+last line is the verdict, and only SIGNOFF PASS is signed off), ngspice, Python 3 and the
+sky130A kit under `$PDK_ROOT`. `scripts/tools.sh` installs what Debian can give and stops if
+signoff or the kit is missing. Two commands do the rest:
+
+```
+make mod VIN=1.15     # the modulator on transistors at tt for one DC input; prints mean and err
+make test             # unit tests, then signoff run on signoff/abbdsm.toml, then signoff/pending
+```
+
+`make bench BENCH=int1_loop CORNER=ss_cold` runs one bench at one corner while designing.
+CI runs `.ci/run`, which calls `make test`. SIGNOFF FAIL fails it, and SIGNOFF OPEN passes it
+while every failure stands in `signoff/pending`.
+
+## Pins
+
+| pin | direction | level |
+|---|---|---|
+| vdda, vssa | supply | 1.62 to 1.98 V |
+| vin | input | 0.4 to 1.4 V, through 1 kohm |
+| vrefp, vrefn | input | 1.4 V and 0.4 V |
+| vcm | input | 0.9 V: comparator threshold, reset level of both outputs |
+| vgnd | input | 0.5 V: op-amp virtual ground |
+| ibias | input | 10 uA into an NMOS diode |
+| clk | input | 1 MHz, 50 %: p1 while high, p2 while low |
+| en | input | low: op-amps and bias off, clocks stopped, integrators in reset, bs low |
+| bs | output | bitstream, read at the falling edge of clk |
+
+After en rises, the integrators stay in reset until the second rising edge of clk, so that the
+op-amps wake with their summing nodes held at vgnd. The first p1 starts at that edge.
+
+## Files
+
+| folder | contents |
+|---|---|
+| cells/ | one block a file: ota, integ1, integ2, cmp, phases, bias and the top level abbdsm |
+| benches/ | ngspice decks, one a bench |
+| meas/ | measurement code run after the decks: weighted mean, drive ratio, settling time |
+| tests/ | unit tests of meas/, with their inputs in tests/cases/ |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | the design review and the design notes |
+
+`cells/phases.spice` is written by `cells/phases_gen.py`; edit the generator, not the netlist.
+
+## Run time
+
+One modulator run (162 us at one DC input) takes about 83 s of CPU at tt. The whole
+`signoff run` took 5 min 27 s on 8 cores (29 min of CPU), and it holds 14 modulator runs.
