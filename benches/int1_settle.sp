@@ -30,7 +30,7 @@ vin_rise vin_s_rise 0 1.4
 rin_rise vin_s_rise vin_rise 1k
 iibias_rise 0 ibias_rise {i_bias}
 xbias_rise ibias_rise en ib1_rise ib2_rise vdda 0 bias
-xphases_rise clk en lo p1_r p1b_r p1e_r p1eb_r p2_rise p2b_r p2p_r p2pb_r p2n_r p2nb_r rst_r rstb_r vdda 0 phases
+xphases_rise clk en lo p1_r p1b_r p1e_r p1eb_r p2_rise p2b_r p2p_r p2pb_r p2n_r p2nb_r rst_r rstb_r cmp_rstb_r vdda 0 phases
 xdut_rise vin_rise vrefp vrefn vgnd vcm sum_rise sum_rise out_rise ib1_rise p1_r p1b_r p1e_r p1eb_r p2_rise p2b_r p2p_r p2pb_r p2n_r p2nb_r rst_r rstb_r en vdda 0 integ1
 xload_rise out_rise vcm vrefp vrefn vgnd sum2_rise sum2_rise out2_rise ib2_rise p1_r p1b_r p1e_r p1eb_r p2_rise p2b_r p2p_r p2pb_r p2n_r p2nb_r rst_r rstb_r en vdda 0 integ2
 
@@ -39,7 +39,7 @@ vin_fall vin_s_fall 0 0.4
 rin_fall vin_s_fall vin_fall 1k
 iibias_fall 0 ibias_fall {i_bias}
 xbias_fall ibias_fall en ib1_fall ib2_fall vdda 0 bias
-xphases_fall clk en hi p1_f p1b_f p1e_f p1eb_f p2_fall p2b_f p2p_f p2pb_f p2n_f p2nb_f rst_f rstb_f vdda 0 phases
+xphases_fall clk en hi p1_f p1b_f p1e_f p1eb_f p2_fall p2b_f p2p_f p2pb_f p2n_f p2nb_f rst_f rstb_f cmp_rstb_f vdda 0 phases
 xdut_fall vin_fall vrefp vrefn vgnd vcm sum_fall sum_fall out_fall ib1_fall p1_f p1b_f p1e_f p1eb_f p2_fall p2b_f p2p_f p2pb_f p2n_f p2nb_f rst_f rstb_f en vdda 0 integ1
 xload_fall out_fall vcm vrefp vrefn vgnd sum2_fall sum2_fall out2_fall ib2_fall p1_f p1b_f p1e_f p1eb_f p2_fall p2b_f p2p_f p2pb_f p2n_f p2nb_f rst_f rstb_f en vdda 0 integ2
 

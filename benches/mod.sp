@@ -36,7 +36,8 @@ xdut vin vrefp vrefn vcm vgnd ibias clk en bs vdda 0 abbdsm
 * decimator input and pin
 cbs bs 0 10f
 
-.tran 10n 162.2u
+* 1 ns maximum step: the wake latches of the phase generator race with 1 ns of margin
+.tran 10n 162.2u 0 1n
 .control
 set num_threads=1
 set wr_singlescale

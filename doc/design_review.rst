@@ -110,3 +110,74 @@ fixed in the plan before the circuits were drawn. No limit was eased.
 Found sound in the same review: charge signs, DAC polarity and the negative feedback, the noise
 transfer function (1 - z^-1)^2, the swings and the density while y2 clips, the 22-bit sinc3, the
 current budget, the offset estimate and the finite-gain leakage.
+
+Review of the wake-up sequence
+------------------------------
+
+The wake-up sequence changed after the plan's review: the integrators stay in reset until the
+second clk rise after en, and the comparator has its own clear. One reviewer who had no part in
+the change got only the requirements and the changed plan, and hunted faults with concrete
+failing cases. The runs named in the last column were made afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - en low for less than half a period while clk is high: the first wake latch is shut and
+       never sees it, the later latches keep their state, and rst falls again at once, with the
+       op-amps still waking.
+     - serious
+     - en low clears all five wake latches at once through one NMOS each.
+     - Scratch runs at the four corners (design note on the en pulse). The en off-on bench is
+       not built;
+       it is listed in signoff/pending.
+   * - W2
+     - Op-amp 2 wakes from the bias cut in up to 643 ns (ss_cold, from the modulator runs),
+       against a wake window of one period, 1.0 us, from the first clk rise after en.
+     - serious
+     - The second clk rise stays the first p1, which leaves at least 1.0 us and up to 1.5 us.
+     - Benches mod and int1_settle at every corner (rows function_corners, settle_int1).
+   * - W3
+     - At the end of reset y2 sits at vcm, so the first decision is the sign of the release
+       glitch and depends on the corner.
+     - serious
+     - The comparator stays clear until the first p2, so the first bit is always 0. Scaling
+       integrator 2 by a half to keep y2 off vcm was not adopted.
+     - A scratch run at tt (design note on the en pulse); the modulator benches run through
+       the change. The y2 swing at the corners is in the crossings, listed in signoff/pending.
+   * - W4
+     - The data input d is unknown while the comparator is clear.
+     - minor
+     - None needed: d is the inverse of the latch's qb, which is held at 1 while clear, so d
+       is a defined 0.
+     - Bench mod (function rows).
+   * - W5
+     - The hand-off from the second to the third latch at a clk rise depends on gate delays
+       at fast and cold.
+     - minor
+     - The third latch's input comes through two L = 1 um inverters, about 1 ns.
+     - Scratch runs of the en pulse at tt, ss_cold, ss_hot and ff_hot (design note on the en
+       pulse); the fast-cold crossing is listed in signoff/pending.
+   * - W6
+     - 0.1 % settling at ss_hot uses 186 ns of 450 ns; with op-amp gain short of its budget
+       the static error is larger than planned.
+     - minor
+     - None: settle_int1 is met; the gain shortfall is listed in signoff/pending (opamp_gain).
+     - Bench int1_settle (row settle_int1).
+   * - W7
+     - en rising while vdda still ramps leaves the wake latches in an unknown state.
+     - minor
+     - The datasheet rule: hold en low until vdda is within 1.62 to 1.98 V.
+     - README, section Pins.
+   * - W8
+     - The benches tie rstb high on a stand-alone integrator; a stage held in clamp would
+       not show.
+     - minor
+     - None needed: a clamped stage holds its output at vcm, which fails the function rows.
+     - Bench mod (function rows).

@@ -9,10 +9,18 @@ clk edge also stopped ngspice with "Timestep too small" until reltol was set to 
 Cause: numerical, not a circuit fault. The latch keepers are clocked from 1 ns delayed copies
 of the clock, and a step of the same order cannot resolve them.
 
-Fix: the phase generator's own benches use a maximum step of 0.1 ns or less. The long
-modulator runs keep a 10 ns maximum step, where ngspice still shortens the step at every edge
-from the truncation error; one modulator point was run again with a 1 ns maximum step to check
-that the bitstream agrees (see the README's results).
+Fix: the phase generator's own benches use a maximum step of 0.1 ns or less.
+
+The modulator bench first ran with a 10 ns maximum step, trusting ngspice to shorten the step
+at every edge from the truncation error. A scratch copy of it at tt, with the latch outputs
+saved, showed that this is not enough: at a 10 ns maximum step the fourth wake latch rose at
+the clk fall 1.5 us after en, together with the third, so rst fell and p2 started half a
+period early. At 2 ns, 1 ns and 0.1 ns maximum steps the same deck gave the designed
+sequence (rst and the first p1 at the second clk rise after en, 2.0 us), with the same edges
+to within 2 ns. The race here has 1 ns of designed margin (the third latch opens 1 ns after
+the fourth shuts), which a 10 ns step jumps over.
+
+Fix: the modulator bench, and int1_settle, run with a 1 ns maximum step.
 
 The first sizing also sat close to the limits at ff, 1.98 V, -40 C (gap 5.2 ns, p1e lead
 3.5 ns with L = 3 um for both delays). The delay devices are now L = 3.8 um for the gap and

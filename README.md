@@ -88,7 +88,10 @@ while every failure stands in `signoff/pending`.
 | bs | output | bitstream, read at the falling edge of clk |
 
 After en rises, the integrators stay in reset until the second rising edge of clk, so that the
-op-amps wake with their summing nodes held at vgnd. The first p1 starts at that edge.
+op-amps wake with their summing nodes held at vgnd. The first p1 starts at that edge. The
+comparator stays clear through that first p1, so the first bit after en is always 0. en low,
+however short, clears the whole wake sequence. Hold en low until vdda is within 1.62 to
+1.98 V: the wake latches are not defined while the supply ramps.
 
 ## Files
 
