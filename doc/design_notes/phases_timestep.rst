@@ -24,4 +24,4 @@ Fix: the modulator bench, and int1_settle, run with a 1 ns maximum step.
 
 The first sizing also sat close to the limits at ff, 1.98 V, -40 C (gap 5.2 ns, p1e lead
 3.5 ns with L = 3 um for both delays). The delay devices are now L = 3.8 um for the gap and
-4.0 um for the lead, which gives at least 8.4 ns and 5.0 ns at every corner.
+4.0 um for the p1e lead, which gives at least 8.4 ns and 5.0 ns at every corner.
