@@ -138,8 +138,9 @@ failing cases. The runs named in the last column were made afterwards.
        not built;
        it is listed in signoff/pending.
    * - W2
-     - Op-amp 2 wakes from the bias cut in up to 643 ns (ss_cold, from the modulator runs),
-       against a wake window of one period, 1.0 us, from the first clk rise after en.
+     - Op-amp 2 wakes from the bias cut in up to 643 ns (ss_cold, read from modulator runs
+       made before the bench's time step was cut to 1 ns, not measured again since), against
+       a wake window of one period, 1.0 us, from the first clk rise after en.
      - serious
      - The second clk rise stays the first p1, which leaves at least 1.0 us and up to 1.5 us.
      - Benches mod and int1_settle at every corner (rows function_corners, settle_int1).

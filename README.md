@@ -34,7 +34,7 @@ with `vdac` = 1.4 V when d = 1 and 0.4 V otherwise.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), with junction areas and
-estimated wire loads, in the whole `signoff run signoff/abbdsm.toml` of this revision
+estimated wire loads, in the `.ci/run` of commit 3abb999 on a clean clone
 (ngspice 45, sky130A). The worst corner of the four is given.
 
 | row | specification | figure | worst at |
@@ -45,10 +45,10 @@ estimated wire loads, in the whole `signoff run signoff/abbdsm.toml` of this rev
 | peak_source, sourced peak over quiescent | at least 5 | 31.5 | ss_hot |
 | peak_sink, sunk peak over quiescent | at least 5 | 7.6 | ff_hot |
 | offset_sigma, op-amp 1, 40 samples at tt | at most 2 mV | 1.59 mV | tt |
-| dc_115, weighted mean at 1.15 V | 0.73 to 0.77 | 0.7469 to 0.7512 | ff_hot, ss_hot |
-| function_tt, error of the weighted mean, 5 inputs | at most 0.02 | 0.0036 | tt, 1.35 V |
-| function_corners, error, 3 inputs | at most 0.02 | 0.0082 | ss_hot, 1.35 V |
-| current, analog supply at tt | at most 250 uA | 96.5 uA | tt, 0.45 V |
+| dc_115, weighted mean at 1.15 V | 0.73 to 0.77 | 0.7488 to 0.7490 | ss_hot |
+| function_tt, error of the weighted mean, 5 inputs | at most 0.02 | 0.0017 | tt, 0.45 V |
+| function_corners, error, 3 inputs | at most 0.02 | 0.0046 | ff_hot, 1.35 V |
+| current, analog supply at tt | at most 250 uA | 96.6 uA | tt, 0.45 V |
 | stack_headroom, class-AB PMOS stack sink Vds (own row) | at least 100 mV | 474 mV | ss_cold |
 | switch_tau, (Ron + 1 kohm) x Cs1 (own row) | at most 40 ns | 10.2 ns | ss_cold |
 | offset_sigma_stretch | at most 1.2 mV | 1.59 mV, missed | tt |
@@ -108,5 +108,7 @@ however short, clears the whole wake sequence. Hold en low until vdda is within 
 
 ## Run time
 
-One modulator run (162 us at one DC input) takes about 83 s of CPU at tt. The whole
-`signoff run` took 5 min 27 s on 8 cores (29 min of CPU), and it holds 14 modulator runs.
+The modulator bench runs with a 1 ns maximum time step (see the design note on the phase
+generator and the time step). One modulator run (162 us at one DC input) took 326 s of CPU at
+tt, v_in = 1.35 V. The whole `.ci/run` on a clean clone with an empty HOME took 13 min 2 s on
+8 cores (88 min of CPU), and it holds 14 modulator runs.
