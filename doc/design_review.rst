@@ -135,29 +135,31 @@ failing cases. The runs named in the last column were made afterwards.
      - serious
      - en low clears all five wake latches at once through one NMOS each.
      - Scratch runs at the four corners (design note on the en pulse). The en off-on bench is
-       not built;
-       it is listed in signoff/pending.
+       not built; it is listed in signoff/pending.
    * - W2
      - Op-amp 2 wakes from the bias cut in up to 643 ns (ss_cold, read from modulator runs
        made before the bench's time step was cut to 1 ns, not measured again since), against
        a wake window of one period, 1.0 us, from the first clk rise after en.
      - serious
      - The second clk rise stays the first p1, which leaves at least 1.0 us and up to 1.5 us.
-     - Benches mod and int1_settle at every corner (rows function_corners, settle_int1).
+     - Not covered by a row. The mod bench weighs bits 33 to 160 only, so a late wake would
+       not move its figures. The wake time against the window is to be measured in the en
+       off-on bench, listed in signoff/pending.
    * - W3
      - At the end of reset y2 sits at vcm, so the first decision is the sign of the release
        glitch and depends on the corner.
      - serious
      - The comparator stays clear until the first p2, so the first bit is always 0. Scaling
        integrator 2 by a half to keep y2 off vcm was not adopted.
-     - A scratch run at tt (design note on the en pulse); the modulator benches run through
-       the change. The y2 swing at the corners is in the crossings, listed in signoff/pending.
+     - Scratch runs at the four corners showed cmp_rstb rising in the first p2 (design note
+       on the en pulse). No row reads the first bit: the weighted mean starts at bit 33. The
+       y2 swing at the corners is in the crossings, listed in signoff/pending.
    * - W4
      - The data input d is unknown while the comparator is clear.
      - minor
      - None needed: d is the inverse of the latch's qb, which is held at 1 while clear, so d
        is a defined 0.
-     - Bench mod (function rows).
+     - Read from the comparator netlist; no row reads d while the comparator is clear.
    * - W5
      - The hand-off from the second to the third latch at a clk rise depends on gate delays
        at fast and cold.

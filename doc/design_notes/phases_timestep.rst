@@ -20,7 +20,11 @@ sequence (rst and the first p1 at the second clk rise after en, 2.0 us), with th
 to within 2 ns. The race here has 1 ns of designed margin (the third latch opens 1 ns after
 the fourth shuts), which a 10 ns step jumps over.
 
-Fix: the modulator bench, and int1_settle, run with a 1 ns maximum step.
+Fix: the modulator bench, and int1_settle, run with a 1 ns maximum step. With the present
+latches, the scratch copy at a 1 ns step gave the designed sequence at tt, ss_cold, ss_hot and
+ff_hot, and its edges agreed with a 0.1 ns step at tt and ff_hot to within 2 ns. That is a
+check of these four runs, not a proof that 1 ns is enough everywhere: the crossings, listed
+in signoff/pending, have not been run.
 
 The first sizing also sat close to the limits at ff, 1.98 V, -40 C (gap 5.2 ns, p1e lead
 3.5 ns with L = 3 um for both delays). The delay devices are now L = 3.8 um for the gap and
