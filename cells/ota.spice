@@ -22,26 +22,27 @@ xmtop gatep ib vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.5
 xmrefn vbn ib vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ nmos stack, 1 unit
 xmrefnb nbias ib vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink bias, 1 unit
 
-* sinks
-xmnb nbias nbias vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbot gaten nbias vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the top source
-xmrefp vbp nbias vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos stack sink, wide for headroom
+* sinks, lvt and long for flicker, since xmnb and xmbot feed the first-stage output
+xmnb nbias nbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbot gaten nbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ equal to the top source
+xmrefp vbp nbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos stack sink, wide for headroom
 
-* input pair, 100 um2 each for flicker noise; wells on the common source
-xm1a x1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.63 as=3.63 pd=25.58 ps=25.58
-xm1b x1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.63 as=3.63 pd=25.58 ps=25.58
-xm1c x1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.63 as=3.63 pd=25.58 ps=25.58
-xm1d x1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.63 as=3.63 pd=25.58 ps=25.58
-xm2a gaten inp tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.63 as=3.63 pd=25.58 ps=25.58
-xm2b gaten inp tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.63 as=3.63 pd=25.58 ps=25.58
-xm2c gaten inp tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.63 as=3.63 pd=25.58 ps=25.58
-xm2d gaten inp tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.63 as=3.63 pd=25.58 ps=25.58
+* input pair, 160 um2 a side; wide for gm1, which divides every load device's noise; wells on the common source
+xm1a x1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1b x1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1c x1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1d x1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2a gaten inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2b gaten inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2c gaten inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2d gaten inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* mirror load, 100 um2 each
-xm3a x1 x1 vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm3b x1 x1 vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm4a gaten x1 vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm4b gaten x1 vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* mirror load, lvt for its lower flicker coefficient and headroom under the input pair; l = 14 for flicker,
+* and no longer, since its gate capacitance sets the mirror pole that slows settling
+xm3a x1 x1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3b x1 x1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm4a gaten x1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm4b gaten x1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * class-ab stacks, replicas at 1/5 of the output devices
 xmnrep xn xn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
