@@ -6,7 +6,7 @@ CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all tools test unit signoff pending mod bench clean
+.PHONY: all tools test unit signoff pending mod bench phases-equal clean
 
 all: test
 
@@ -36,6 +36,10 @@ mod: tools
 # one bench at one corner: make bench BENCH=int1_loop CORNER=ss_cold
 bench: tools
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the hand-written phase generator against the generated netlist it replaced
+phases-equal: tools
+	scripts/phases_equal.sh 2133947
 
 clean:
 	rm -rf build

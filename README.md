@@ -104,7 +104,6 @@ however short, clears the whole wake sequence. Hold en low until vdda is within 
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | the design review and the design notes |
 
-`cells/phases.spice` is written by `cells/phases_gen.py`; edit the generator, not the netlist.
 
 ## Run time
 
