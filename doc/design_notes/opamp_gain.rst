@@ -15,3 +15,9 @@ No fix yet: a cascoded first stage does not fit under the output NMOS gate (abou
 and longer output devices would leave the translinear loop's design. The shortfall reaches the
 specification only through the modulator's in-band error, which the model will take from the
 measured gain curve. The locked rows are met at every corner without it.
+
+The re-size for flicker noise (see the note on op-amp 1 flicker noise) left the gain about where
+it was: 65.6 dB at tt, 64 to 68 dB over tt, ss_cold and ss_hot, and 57.6 to 58.9 dB at ff_hot,
+from a scratch AC run of ota1_noise's circuit with out at 0.5, 0.9 and 1.33 V (commit 1a44535,
+schematic). The longer mirror and sinks raise the first stage's output resistance a little;
+the output stage is unchanged.
