@@ -14,8 +14,8 @@ flicker power goes as 1/L^2 at a given current, whatever its width, so length is
 width only sets the overdrive.
 
 Fix: the mirror load, the sinks and the bias block are long-channel nfet_01v8_lvt, and the
-input pair is wider for a higher gm1, which divides every load device's share. The steps, each
-run at the four corners:
+input pair is wider for a higher gm1, which divides every load device's share. The steps, run at
+the corners shown:
 
 .. list-table::
    :header-rows: 1
@@ -39,9 +39,9 @@ run at the four corners:
    * - sinks 8/16 (lower overdrive, same noise)
      - 3.5 uV
      - 4.2 uV
-     - settling still slow
+     - mirror unchanged, settling not run again
    * - mirror 7/14, input devices 20/2
-     - 3.6 uV
+     - not run
      - 4.4 uV
      - settle_int1 282 ns at ss_hot
    * - bias block nfet_01v8_lvt 4/8
