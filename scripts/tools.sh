@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# installs what the benches use from debian where it is missing; signoff and the kit cannot be
-# installed here, so their absence is an error
+# installs what the benches use from debian where it is missing; signoff, the kit and the layout
+# tools cannot be installed here, so their absence is an error
 set -euo pipefail
 
 missing=()
@@ -15,5 +15,8 @@ if [ "${#missing[@]}" -gt 0 ]; then
 fi
 
 command -v signoff >/dev/null || { echo "error: the signoff command is not installed" >&2; exit 1; }
+for tool in magic netgen klayout; do
+    command -v "$tool" >/dev/null || { echo "error: $tool is not installed; the layouts need it" >&2; exit 1; }
+done
 kit="${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
 [ -f "$kit" ] || { echo "error: sky130A not found ($kit)" >&2; exit 1; }
