@@ -34,9 +34,13 @@ set G(PB1,ringL) {-2.83 -4.63 -2.6 4.63}
 set G(NS,cols) {{-8.145 -4.155 3.845} {8.145 -4.155 3.845}}
 set G(NS,gates) {{-7.98 4.005 7.98 4.235}}
 set G(NS,ringL) {-8.83 -4.605 -8.6 4.605}
-set G(ML,cols) {{-28.58 -1.905 1.595} {-14.29 -1.905 1.595} {0 -1.905 1.595} {14.29 -1.905 1.595} {28.58 -1.905 1.595}}
-set G(ML,gates) {{-28.415 1.755 -14.455 1.985} {-14.125 1.755 -0.165 1.985} {0.165 1.755 14.125 1.985} {14.455 1.755 28.415 1.985}}
-set G(ML,ringL) {-29.265 -2.355 -29.035 2.355}
+set G(ML2,cols) {{-14.29 -3.655 3.345} {0 -3.655 3.345} {14.29 -3.655 3.345}}
+set G(ML2,gates) {{-14.125 3.505 -0.165 3.735} {0.165 3.505 14.125 3.735}}
+set G(ML2,ringL) {-14.975 -4.105 -14.745 4.105}
+# poly resistor: lower end as a column, upper end as a gate pad, no metal on its ring
+set G(RZ,cols) {{0 -3.8 -1.695}}
+set G(RZ,gates) {{-0.125 1.695 0.125 3.8}}
+set G(RZ,ringL) {}
 set G(XMN,cols) {{-0.64 -2.655 2.345} {0 -2.655 2.345} {0.64 -2.655 2.345}}
 set G(XMN,gates) {{-0.475 2.505 -0.165 2.735} {0.165 2.505 0.475 2.735}}
 set G(XMN,ringL) {-1.325 -3.105 -1.095 3.105}
@@ -71,7 +75,8 @@ array set GEN {
   PB12 {pfet_01v8 {w 8 l 4 nf 12}}
   PB1  {pfet_01v8 {w 8 l 4 nf 1}}
   NS   {nfet_01v8_lvt {w 8 l 16 nf 1}}
-  ML   {nfet_01v8_lvt {w 3.5 l 14 nf 4}}
+  ML2  {nfet_01v8_lvt {w 7 l 14 nf 2}}
+  RZ   {res_high_po_0p35 {l 3.5}}
   XMN  {nfet_01v8_lvt {w 5 l 0.35 nf 2}}
   XMP  {pfet_01v8_lvt {w 5 l 0.35 nf 4}}
   NREP {nfet_01v8_lvt {w 2 l 0.35 nf 2}}
@@ -96,11 +101,9 @@ set ROWS {
     xmbot  NS {vssa gaten} {nbias} vssa
     xmrefp NS {vssa vbp}   {nbias} vssa
   }
-  N2a 1.0 {
-    xm34a ML {vssa x1 vssa gaten vssa} {x1 x1 x1 x1} vssa
-  }
-  N2b 1.0 {
-    xm34b ML {vssa gaten vssa x1 vssa} {x1 x1 x1 x1} vssa
+  N2 1.0 {
+    xm34a ML2 {x1 vssa gaten} {x1 x1} vssa
+    xm34b ML2 {gaten vssa x1} {x1 x1} vssa
   }
   N3 0.9 {
     xmnrep   NREP {vssa xn vbn} {xn vbn} vssa
@@ -113,6 +116,15 @@ set ROWS {
     xmoffnb  LN   {nbias vssa} {enb} vssa
     xmoffn   LN   {gaten vssa} {hold} vssa
     xmoffvn  LN   {vbn vssa} {hold} vssa
+    xrz      RZ   {out} {cz} -
+  }
+  P2a 1.5 {
+    xpair_a PIN {tail tail x1 tail gaten tail gaten tail x1 tail tail}
+                {tail inn inn inp inp inp inp inn inn tail} tail
+  }
+  P2b 1.5 {
+    xpair_b PIN {tail tail gaten tail x1 tail x1 tail gaten tail tail}
+                {tail inp inp inn inn inn inn inp inp tail} tail
   }
   P1 1.5 {
     xmprep   PREP {vdda xp} {xp} vdda
@@ -127,14 +139,6 @@ set ROWS {
     xmoffp   LP   {gatep vdda} {run} vdda
     xmoffvp  LP   {vbp vdda} {run} vdda
   }
-  P2a 1.5 {
-    xpair_a PIN {tail tail x1 tail gaten tail gaten tail x1 tail tail}
-                {tail inn inn inp inp inp inp inn inn tail} tail
-  }
-  P2b 1.5 {
-    xpair_b PIN {tail tail gaten tail x1 tail x1 tail gaten tail tail}
-                {tail inp inp inn inn inn inn inp inp tail} tail
-  }
   P3 1.5 {
     xmbias PB12 {gatep vdda tail vdda tail vdda ib vdda tail vdda tail vdda vbn}
                 {ib ib ib ib ib ib ib ib ib ib ib ib} vdda
@@ -142,11 +146,13 @@ set ROWS {
   }
 }
 # pins on the left edge: net, channel, zone (G: gate tracks, SD: column tracks)
-set PINS {inn 6 G  inp 7 G  ib 8 G  en 4 G  rstb 4 G  out 4 SD}
+set PINS {inn 4 G  inp 4 G  ib 7 G  en 6 G  rstb 6 G  out 2 SD}
 # nets with a trunk even if they reach one channel only (MIM and resistor at the right)
 set FORCETRUNK {gaten out}
+# the Miller capacitor: its bottom plate (cz) on the resistor's cz track (channel 3, gate side)
+set CZCH 3
 # trunk order, left to right (gaten and out last: they go on to the MIM and the resistor)
-set TRUNKORDER {inn inp tail x1 ib nbias vbn vbp xn xp enb en rstb hold run gatep gaten out}
+set TRUNKORDER {inn inp tail x1 ib nbias vbn vbp xn xp enb en rstb hold run gatep gaten out cz}
 
 # ---------------------------------------------------------------------------
 set PITCH 0.5        ;# track pitch in a channel (metal2 0.26 wide)
@@ -188,7 +194,11 @@ foreach {rname gap devs} $ROWS {
     lassign $GEN($type) gen params
     box values $xgen -2000 $xgen -2000
     set xgen [expr {$xgen + 100}]
-    eval [list magic::gencell sky130::sky130_fd_pr__$gen $inst] $params $COMMON
+    if {$type eq "RZ"} {
+      eval [list magic::gencell sky130::sky130_fd_pr__$gen $inst] $params
+    } else {
+      eval [list magic::gencell sky130::sky130_fd_pr__$gen $inst] $params $COMMON
+    }
     select cell $inst
     lassign [select bbox] bx1 by1 bx2 by2
     set W($inst) [expr {$bx2 - $bx1}]
@@ -215,7 +225,7 @@ for {set k 0} {$k <= $nrows} {incr k} {
   if {$k < $nrows} {
     foreach inst $RDEV([lindex $rowlist $k]) {
       foreach n $COLS($inst) { lappend sd $n }
-      lappend sd $RING($inst)
+      if {$RING($inst) ne "-"} { lappend sd $RING($inst) }
     }
   }
   set g [uniq $g]; set sd [uniq $sd]
@@ -292,10 +302,14 @@ foreach rname $rowlist {
     }
     # guard ring (left side), down
     lassign $G($t,ringL) rx1 ry1 rx2 ry2
-    set x [expr {$ox + ($rx1 + $rx2) / 2.0}]
-    set yb [expr {$oy + $ry1}]
     set n $RING($inst)
-    if {$k == 0 && $n eq "vssa"} {
+    if {$n ne "-"} {
+      set x [expr {$ox + ($rx1 + $rx2) / 2.0}]
+      set yb [expr {$oy + $ry1}]
+    }
+    if {$n eq "-"} {
+      # no metal on this ring (the resistor's p-tap ring, on the substrate)
+    } elseif {$k == 0 && $n eq "vssa"} {
       M1V $x 1.0 [expr {$yb + 0.1}]
       V1 $x 1.0
     } else {
@@ -355,6 +369,52 @@ foreach {n k z} $PINS {
   set PINY($n) [track $k $z $n]
 }
 
+# ---- Miller capacitor over the free area right of rows N3, P2a, P2b ----
+# xcc1: top plate (metal4) gaten, bottom plate (metal3) cz. Plate geometry of the kit's
+# 30 x 30 cell about its centre: metal3 +-15.93 x +-15.2, capm -15.73..14.27 x +-15,
+# metal4 of the top plate -15.535..14.075.
+set ycz $TY($CZCH,G,cz)
+set xfree 0
+foreach rname {N3 P2a P2b} {
+  foreach inst $RDEV($rname) {
+    set e [expr {$OX($inst) + $W($inst) / 2.0}]
+    if {$e > $xfree} { set xfree $e }
+  }
+}
+set XM [r5 [expr {$xfree + 3.5 + 15.93}]]
+set YM [r5 [expr {$ycz + 1.0 + 15.2}]]
+box values $XM $YM $XM $YM
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcc1 w 30 l 30
+select cell xcc1
+box values {*}[select bbox]
+lassign [select bbox] cx1 cy1 cx2 cy2
+move to [r5 [expr {$XM - ($cx2 - $cx1) / 2.0}]] [r5 [expr {$YM - ($cy2 - $cy1) / 2.0}]]
+lassign [select bbox] cx1 cy1 cx2 cy2
+set XM [expr {($cx1 + $cx2) / 2.0}]
+set YM [expr {($cy1 + $cy2) / 2.0}]
+select clear
+# cz: via2 on the cz track, metal3 tab up to the bottom plate
+set xv [expr {$XM - 12.0}]
+lappend TX($CZCH,G,cz) $xv
+R metal2 [expr {$xv - 0.285}] [expr {$ycz - 0.2}] [expr {$xv + 0.285}] [expr {$ycz + 0.2}]
+R via2 [expr {$xv - 0.2}] [expr {$ycz - 0.2}] [expr {$xv + 0.2}] [expr {$ycz + 0.2}]
+R metal3 [expr {$xv - 0.4}] [expr {$ycz - 0.3}] [expr {$xv + 0.4}] [expr {$YM - 15.1}]
+# gaten: a gaten track that passes left of the plate, within its height
+set yg ""
+foreach key [list 4,SD,gaten 3,SD,gaten 5,SD,gaten] {
+  if {![info exists TY($key)]} continue
+  set y $TY($key)
+  set xs [lsort -real $TX($key)]
+  if {$y > $YM - 13.0 && $y < $YM + 13.0 && [lindex $xs 0] < $XM - 19.0} { set yg $y; break }
+}
+if {$yg eq ""} { error "no gaten track reaches the capacitor" }
+set xg [expr {$XM - 15.93 - 1.6}]
+R metal2 [expr {$xg - 0.285}] [expr {$yg - 0.2}] [expr {$xg + 0.285}] [expr {$yg + 0.2}]
+R via2 [expr {$xg - 0.2}] [expr {$yg - 0.2}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
+R metal3 [expr {$xg - 0.4}] [expr {$yg - 0.4}] [expr {$xg + 0.4}] [expr {$yg + 0.4}]
+R via3 [expr {$xg - 0.2}] [expr {$yg - 0.2}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
+R metal4 [expr {$xg - 0.4}] [expr {$yg - 0.4}] [expr {$XM - 15.3}] [expr {$yg + 0.4}]
+
 # supply trunk at the left edge
 set XSUP 1.3
 # draw the tracks
@@ -376,55 +436,6 @@ foreach key [array names TX] {
   set TXMAX($key) [lindex $xs end]
 }
 
-# ---- Miller capacitor and nulling resistor, right of the trunks ----
-# xcc1: top plate (metal4) gaten, bottom plate (metal3) cz; xrz: cz to out
-set yout $TY(4,SD,out)
-set ygn  $TY(4,SD,gaten)
-set XR [expr {$XTEND + 2.2}]
-set YR [expr {$yout - 3.0}]
-box values $XR $YR $XR $YR
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrz l 3.5
-select cell xrz
-box values {*}[select bbox]
-lassign [select bbox] bx1 by1 bx2 by2
-move to [r5 [expr {$XR - ($bx2 - $bx1) / 2.0}]] [r5 [expr {$YR - ($by2 - $by1) / 2.0}]]
-lassign [select bbox] bx1 by1 bx2 by2
-set XR [expr {($bx1 + $bx2) / 2.0}]
-set YR [expr {($by1 + $by2) / 2.0}]
-set XM [expr {$bx2 + 3.5 + 15.93}]
-set YM $ygn
-box values $XM $YM $XM $YM
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcc1 w 30 l 30
-select cell xcc1
-box values {*}[select bbox]
-lassign [select bbox] cx1 cy1 cx2 cy2
-move to [r5 [expr {$XM - ($cx2 - $cx1) / 2.0}]] [r5 [expr {$YM - ($cy2 - $cy1) / 2.0}]]
-lassign [select bbox] cx1 cy1 cx2 cy2
-set XM [expr {($cx1 + $cx2) / 2.0}]
-set YM [expr {($cy1 + $cy2) / 2.0}]
-select clear
-# out: the out track of channel 4 runs on to the resistor's upper end
-set yv [expr {$YR + 3.0}]
-V1 $XR $yv
-R metal2 [expr {$TRX(out) - 0.13}] [expr {$yv - 0.13}] [expr {$XR + 0.13}] [expr {$yv + 0.13}]
-V1 $TRX(out) $yv
-lappend TRY(out) $yv
-# cz: resistor's lower end to the bottom plate (metal3 tab at the plate's left edge)
-set yc [expr {$YR - 3.0}]
-set xv2 [expr {$XM - 15.93 - 0.9}]
-V1 $XR $yc
-R metal2 [expr {$XR - 0.13}] [expr {$yc - 0.2}] [expr {$xv2 + 0.3}] [expr {$yc + 0.2}]
-R via2 [expr {$xv2 - 0.2}] [expr {$yc - 0.2}] [expr {$xv2 + 0.2}] [expr {$yc + 0.2}]
-R metal3 [expr {$xv2 - 0.35}] [expr {$yc - 0.4}] [expr {$XM - 15.8}] [expr {$yc + 0.4}]
-# gaten: channel-4 gaten track on to a via stack and a metal4 tab of the top plate
-set xv3 [expr {$XM - 15.93 - 2.2}]
-R metal2 [expr {$TRX(gaten) - 0.13}] [expr {$ygn - 0.13}] [expr {$xv3 + 0.3}] [expr {$ygn + 0.13}]
-R metal2 [expr {$xv3 - 0.3}] [expr {$ygn - 0.3}] [expr {$xv3 + 0.3}] [expr {$ygn + 0.3}]
-R via2 [expr {$xv3 - 0.2}] [expr {$ygn - 0.2}] [expr {$xv3 + 0.2}] [expr {$ygn + 0.2}]
-R metal3 [expr {$xv3 - 0.4}] [expr {$ygn - 0.4}] [expr {$xv3 + 0.4}] [expr {$ygn + 0.4}]
-R via3 [expr {$xv3 - 0.2}] [expr {$ygn - 0.2}] [expr {$xv3 + 0.2}] [expr {$ygn + 0.2}]
-R metal4 [expr {$xv3 - 0.4}] [expr {$ygn - 0.4}] [expr {$XM - 15.3}] [expr {$ygn + 0.4}]
-
 # trunks
 foreach n $trunks {
   set ys [lsort -real $TRY($n)]
@@ -432,8 +443,8 @@ foreach n $trunks {
 }
 
 # ---- rails and supply trunk ----
-set XCELL [r5 [expr {$cx2 + 0.5}]]
-if {[info exists bx2] && $bx2 + 0.5 > $XCELL} { set XCELL [r5 [expr {$bx2 + 0.5}]] }
+set XCELL [r5 [expr {$XTEND + 1.0}]]
+if {$cx2 + 0.5 > $XCELL} { set XCELL [r5 [expr {$cx2 + 0.5}]] }
 set YTOP [expr {$YTOPRAIL + $RAILH}]
 set CELLTOP $YTOP
 if {$cy2 + 0.5 > $CELLTOP} { error "MIM above the top rail" }
