@@ -146,7 +146,7 @@ set ROWS {
   }
 }
 # pins on the left edge: net, channel, zone (G: gate tracks, SD: column tracks)
-set PINS {inn 4 G  inp 4 G  ib 7 G  en 6 G  rstb 6 G  out 2 SD}
+set PINS {inn 4 G  inp 5 G  ib 7 G  en 6 G  rstb 3 G  out 2 SD}
 # nets with a trunk even if they reach one channel only (MIM and resistor at the right)
 set FORCETRUNK {gaten out}
 # the Miller capacitor: its bottom plate (cz) on the resistor's cz track (channel 3, gate side)
@@ -155,8 +155,8 @@ set CZCH 3
 set TRUNKORDER {inn inp tail x1 ib nbias vbn vbp xn xp enb en rstb hold run gatep gaten out cz}
 
 # ---------------------------------------------------------------------------
-set PITCH 0.5        ;# track pitch in a channel (metal2 0.26 wide)
-set MARGIN 0.6       ;# first/last track to the row edge
+set PITCH 0.46       ;# track pitch in a channel (metal2 0.26 wide, 0.2 apart)
+set MARGIN 0.45      ;# first/last track to the row edge
 set X0 3.0           ;# left edge of the device rows
 set RAILH 2.0        ;# height of the vdda/vssa rails
 set TPITCH 0.6       ;# trunk pitch
@@ -171,6 +171,12 @@ proc V1 {x y} {
   R metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
   R metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
   R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+# via2 (metal2 to metal3), metal2 longer horizontally, no taller than a track pad
+proc V2 {x y} {
+  R metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+  R metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+  R via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 # metal1 stub 0.23 wide from y1 to y2 at x
 proc M1V {x y1 y2} {
@@ -207,6 +213,11 @@ foreach {rname gap devs} $ROWS {
     set COLS($inst) $cols
     set GATES($inst) $gates
     set RING($inst) $ring
+    # the table above must describe what the generator drew: check the ring's place
+    if {$type ne "RZ"} {
+      set d [expr {abs($W($inst) / 2.0 + [lindex $G($type,ringL) 0])}]
+      if {$d > 0.2} { error "$inst: the generator's $type differs from the geometry table ($d um)" }
+    }
     if {[llength $cols] != [llength $G($type,cols)] || [llength $gates] != [llength $G($type,gates)]} {
       error "$inst: net lists do not fit the device's columns/fingers"
     }
@@ -237,9 +248,18 @@ for {set k 0} {$k <= $nrows} {incr k} {
 # ---- vertical placement ----
 set y $RAILH
 for {set k 0} {$k <= $nrows} {incr k} {
+  # one net on both sides of the channel may take a single track between the two zones:
+  # the top gate track is then also the bottom column track
+  set shared ""
+  foreach n $CH($k,G) { if {$n in $CH($k,SD)} { set shared $n; break } }
+  if {$shared ne ""} {
+    set CH($k,G) [concat [lsearch -all -inline -not -exact $CH($k,G) $shared] [list $shared]]
+    set CH($k,SD) [concat [list $shared] [lsearch -all -inline -not -exact $CH($k,SD) $shared]]
+  }
   set i 0
   foreach z {G SD} {
     foreach n $CH($k,$z) {
+      if {$z eq "SD" && $n eq $shared} { incr i -1 }
       set TY($k,$z,$n) [expr {$y + $MARGIN + $i * $PITCH}]
       set TX($k,$z,$n) {}
       incr i
@@ -396,8 +416,7 @@ select clear
 # cz: via2 on the cz track, metal3 tab up to the bottom plate
 set xv [expr {$XM - 12.0}]
 lappend TX($CZCH,G,cz) $xv
-R metal2 [expr {$xv - 0.285}] [expr {$ycz - 0.2}] [expr {$xv + 0.285}] [expr {$ycz + 0.2}]
-R via2 [expr {$xv - 0.2}] [expr {$ycz - 0.2}] [expr {$xv + 0.2}] [expr {$ycz + 0.2}]
+V2 $xv $ycz
 R metal3 [expr {$xv - 0.4}] [expr {$ycz - 0.3}] [expr {$xv + 0.4}] [expr {$YM - 15.1}]
 # gaten: a gaten track that passes left of the plate, within its height
 set yg ""
@@ -409,8 +428,7 @@ foreach key [list 4,SD,gaten 3,SD,gaten 5,SD,gaten] {
 }
 if {$yg eq ""} { error "no gaten track reaches the capacitor" }
 set xg [expr {$XM - 15.93 - 1.6}]
-R metal2 [expr {$xg - 0.285}] [expr {$yg - 0.2}] [expr {$xg + 0.285}] [expr {$yg + 0.2}]
-R via2 [expr {$xg - 0.2}] [expr {$yg - 0.2}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
+V2 $xg $yg
 R metal3 [expr {$xg - 0.4}] [expr {$yg - 0.4}] [expr {$xg + 0.4}] [expr {$yg + 0.4}]
 R via3 [expr {$xg - 0.2}] [expr {$yg - 0.2}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
 R metal4 [expr {$xg - 0.4}] [expr {$yg - 0.4}] [expr {$XM - 15.3}] [expr {$yg + 0.4}]
