@@ -159,7 +159,7 @@ set PITCH 0.46       ;# track pitch in a channel (metal2 0.26 wide, 0.2 apart)
 set MARGIN 0.45      ;# first/last track to the row edge
 set X0 3.0           ;# left edge of the device rows
 set RAILH 2.0        ;# height of the vdda/vssa rails
-set TPITCH 0.6       ;# trunk pitch
+set TPITCH 0.46      ;# trunk pitch (metal1 0.26 wide, 0.2 apart)
 
 proc r5 {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc R {layer x1 y1 x2 y2} {
@@ -389,19 +389,19 @@ foreach {n k z} $PINS {
   set PINY($n) [track $k $z $n]
 }
 
-# ---- Miller capacitor over the free area right of rows N3, P2a, P2b ----
+# ---- Miller capacitor over the free area right of the input pair (rows P2a, P2b) ----
 # xcc1: top plate (metal4) gaten, bottom plate (metal3) cz. Plate geometry of the kit's
 # 30 x 30 cell about its centre: metal3 +-15.93 x +-15.2, capm -15.73..14.27 x +-15,
 # metal4 of the top plate -15.535..14.075.
 set ycz $TY($CZCH,G,cz)
 set xfree 0
-foreach rname {N3 P2a P2b} {
+foreach rname {P2a P2b} {
   foreach inst $RDEV($rname) {
     set e [expr {$OX($inst) + $W($inst) / 2.0}]
     if {$e > $xfree} { set xfree $e }
   }
 }
-set XM [r5 [expr {$xfree + 3.5 + 15.93}]]
+set XM [r5 [expr {$xfree + 3.0 + 15.93}]]
 set YM [r5 [expr {$ycz + 1.0 + 15.2}]]
 box values $XM $YM $XM $YM
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcc1 w 30 l 30
