@@ -96,16 +96,16 @@ set COMMON {topc 1 botc 0 guard 1 viagl 100 viagr 0 viagt 0 viagb 0}
 # Multi-finger devices: a column shared by two fingers carries one schematic device
 # (two half-width fingers); xm1*/xm2* are 2 fingers of w=10 each per device.
 set ROWS {
-  N1 1.0 {
+  N1 1.4 {
     xmnb   NS {vssa nbias} {nbias} vssa
     xmbot  NS {vssa gaten} {nbias} vssa
     xmrefp NS {vssa vbp}   {nbias} vssa
   }
-  N2 1.0 {
+  N2 1.4 {
     xm34a ML2 {x1 vssa gaten} {x1 x1} vssa
     xm34b ML2 {gaten vssa x1} {x1 x1} vssa
   }
-  N3 0.9 {
+  N3 1.4 {
     xmnrep   NREP {vssa xn vbn} {xn vbn} vssa
     xmfn     XMFN {gaten gatep} {vbn} vssa
     xmn      XMN  {vssa out vssa} {gaten gaten} vssa
@@ -117,20 +117,6 @@ set ROWS {
     xmoffn   LN   {gaten vssa} {hold} vssa
     xmoffvn  LN   {vbn vssa} {hold} vssa
     xrz      RZ   {out} {cz} -
-  }
-  P2a 1.5 {
-    xpair_a PIN {tail tail x1 tail gaten tail gaten tail x1 tail tail}
-                {tail inn inn inp inp inp inp inn inn tail} tail
-  }
-  P2b 1.5 {
-    xpair_b PIN {tail tail gaten tail x1 tail x1 tail gaten tail tail}
-                {tail inp inp inn inn inn inn inp inp tail} tail
-  }
-  P1 1.5 {
-    xmprep   PREP {vdda xp} {xp} vdda
-    xmfprep  PREP {xp vbp} {vbp} xp
-    xmfp     FP   {gatep gaten} {vbp} gatep
-    xmp      XMP  {vdda out vdda out vdda} {gatep gatep gatep gatep} vdda
     xmeninvp LP   {enb vdda} {en} vdda
     xmholdp1 LP   {hold vdda} {en} vdda
     xmholdp2 LP   {hold vdda} {rstb} vdda
@@ -139,14 +125,29 @@ set ROWS {
     xmoffp   LP   {gatep vdda} {run} vdda
     xmoffvp  LP   {vbp vdda} {run} vdda
   }
+  P2a 1.5 {
+    xpair_a PIN {tail tail x1 tail gaten tail gaten tail x1 tail tail}
+                {tail inn inn inp inp inp inp inn inn tail} tail
+    xmprep   PREP {vdda xp} {xp} vdda
+    xmfprep  PREP {xp vbp} {vbp} xp
+  }
+  P2b 1.5 {
+    xpair_b PIN {tail tail gaten tail x1 tail x1 tail gaten tail tail}
+                {tail inp inp inn inn inn inn inp inp tail} tail
+    xmfp     FP   {gatep gaten} {vbp} gatep
+    xmp      XMP  {vdda out vdda out vdda} {gatep gatep gatep gatep} vdda
+  }
   P3 1.5 {
     xmbias PB12 {gatep vdda tail vdda tail vdda ib vdda tail vdda tail vdda vbn}
                 {ib ib ib ib ib ib ib ib ib ib ib ib} vdda
     xmrefnb PB1 {nbias vdda} {ib} vdda
   }
 }
+# gap between two devices of the types below (no n-well); otherwise the row's gap
+set NTYPES {NS ML2 NREP XMFN XMN LN LN5 RZ}
+set NGAP 0.9
 # pins on the left edge: net, channel, zone (G: gate tracks, SD: column tracks)
-set PINS {inn 4 G  inp 5 G  ib 7 G  en 6 G  rstb 3 G  out 2 SD}
+set PINS {inn 4 G  inp 5 G  ib 6 G  en 3 G  rstb 3 G  out 2 SD}
 # nets with a trunk even if they reach one channel only (MIM and resistor at the right)
 set FORCETRUNK {gaten out}
 # the Miller capacitor: its bottom plate (cz) on the resistor's cz track (channel 3, gate side)
@@ -280,16 +281,25 @@ set YTOPRAIL [r5 $y]
 set XRIGHT 0
 foreach rname $rowlist {
   set x $X0
+  set prev ""
   foreach inst $RDEV($rname) {
+    if {$prev ne ""} {
+      if {$TYPE($prev) in $NTYPES && $TYPE($inst) in $NTYPES} {
+        set x [expr {$x + $NGAP}]
+      } else {
+        set x [expr {$x + $RGAP($rname)}]
+      }
+    }
+    set prev $inst
     select cell $inst
     box values {*}[select bbox]
     move to [r5 $x] $RY($rname)
     lassign [select bbox] bx1 by1 bx2 by2
     set OX($inst) [expr {($bx1 + $bx2) / 2.0}]
     set OY($inst) [expr {($by1 + $by2) / 2.0}]
-    set x [expr {$x + $W($inst) + $RGAP($rname)}]
+    set x [expr {$x + $W($inst)}]
   }
-  set xe [expr {$x - $RGAP($rname)}]
+  set xe $x
   if {$xe > $XRIGHT} { set XRIGHT $xe }
 }
 select clear
