@@ -37,10 +37,10 @@ set G(NS,ringL) {-8.83 -4.605 -8.6 4.605}
 set G(ML2,cols) {{-14.29 -3.655 3.345} {0 -3.655 3.345} {14.29 -3.655 3.345}}
 set G(ML2,gates) {{-14.125 3.505 -0.165 3.735} {0.165 3.505 14.125 3.735}}
 set G(ML2,ringL) {-14.975 -4.105 -14.745 4.105}
-# poly resistor: lower end as a column, upper end as a gate pad, no metal on its ring
+# poly resistor: lower end as a column, upper end as a gate pad
 set G(RZ,cols) {{0 -3.8 -1.695}}
 set G(RZ,gates) {{-0.125 1.695 0.125 3.8}}
-set G(RZ,ringL) {}
+set G(RZ,ringL) {-0.855 -4.37 -0.625 4.37}
 set G(XMN,cols) {{-0.64 -2.655 2.345} {0 -2.655 2.345} {0.64 -2.655 2.345}}
 set G(XMN,gates) {{-0.475 2.505 -0.165 2.735} {0.165 2.505 0.475 2.735}}
 set G(XMN,ringL) {-1.325 -3.105 -1.095 3.105}
@@ -76,7 +76,7 @@ array set GEN {
   PB1  {pfet_01v8 {w 8 l 4 nf 1}}
   NS   {nfet_01v8_lvt {w 8 l 16 nf 1}}
   ML2  {nfet_01v8_lvt {w 7 l 14 nf 2}}
-  RZ   {res_high_po_0p35 {l 3.5}}
+  RZ   {res_high_po_0p35 {l 3.5 guard 1 viagl 100}}
   XMN  {nfet_01v8_lvt {w 5 l 0.35 nf 2}}
   XMP  {pfet_01v8_lvt {w 5 l 0.35 nf 4}}
   NREP {nfet_01v8_lvt {w 2 l 0.35 nf 2}}
@@ -97,8 +97,8 @@ set COMMON {topc 1 botc 0 guard 1 viagl 100 viagr 0 viagt 0 viagb 0}
 # (two half-width fingers); xm1*/xm2* are 2 fingers of w=10 each per device.
 set ROWS {
   N1 1.4 {
-    xmnb   NS {vssa nbias} {nbias} vssa
     xmbot  NS {vssa gaten} {nbias} vssa
+    xmnb   NS {vssa nbias} {nbias} vssa
     xmrefp NS {vssa vbp}   {nbias} vssa
   }
   N2 1.4 {
@@ -116,7 +116,7 @@ set ROWS {
     xmoffnb  LN   {nbias vssa} {enb} vssa
     xmoffn   LN   {gaten vssa} {hold} vssa
     xmoffvn  LN   {vbn vssa} {hold} vssa
-    xrz      RZ   {out} {cz} -
+    xrz      RZ   {out} {cz} vssa
     xmeninvp LP   {enb vdda} {en} vdda
     xmholdp1 LP   {hold vdda} {en} vdda
     xmholdp2 LP   {hold vdda} {rstb} vdda
@@ -215,7 +215,7 @@ foreach {rname gap devs} $ROWS {
     set GATES($inst) $gates
     set RING($inst) $ring
     # the table above must describe what the generator drew: check the ring's place
-    if {$type ne "RZ"} {
+    if {1} {
       set d [expr {abs($W($inst) / 2.0 + [lindex $G($type,ringL) 0])}]
       if {$d > 0.2} { error "$inst: the generator's $type differs from the geometry table ($d um)" }
     }
