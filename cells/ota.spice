@@ -71,17 +71,4 @@ xmoffn gaten hold vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * the floating pair is cut too, or it pulls gatep down against its clamp
 xmoffvn vbn hold vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoffvp vbp run vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire estimates
-cwire1 tail vssa 10f
-cwire2 x1 vssa 5f
-cwire3 gaten vssa 8f
-cwire4 gatep vssa 8f
-cwire5 vbn vssa 3f
-cwire6 vbp vssa 3f
-cwire7 ib vssa 5f
-cwire8 nbias vssa 3f
-cwire9 out vssa 10f
-cwire10 hold vssa 2f
-cwire11 run vssa 2f
 .ends ota
