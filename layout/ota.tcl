@@ -12,7 +12,12 @@
 # ring of the row above (metal1 stubs going down). Nets that reach more than one channel
 # run up and down on metal1 trunks right of the rows; vdda and vssa on a metal1 trunk at
 # the left edge, to the rails at the top (vdda) and bottom (vssa). Metal3/metal4 are used
-# only by the Miller MIM capacitor and its via stacks. Signal pins sit on the left edge.
+# only by the Miller MIM capacitor and its via stacks (it sits beside the input pair, over
+# the channels and the trunks). Pins: inp inn out ib en rstb on metal2 at the left edge
+# (x = 0), vssa on the bottom rail, vdda on the top rail (metal1 and metal2, labels on metal2).
+#
+# The geometry table below is what the kit's generators draw for these exact parameters
+# (read once from the generated cells); pass 1 checks each device against it.
 
 set projroot [pwd]
 set outdir [file join $projroot build layout]
@@ -148,11 +153,11 @@ set NTYPES {NS ML2 NREP XMFN XMN LN LN5 RZ}
 set NGAP 0.9
 # pins on the left edge: net, channel, zone (G: gate tracks, SD: column tracks)
 set PINS {inn 4 G  inp 5 G  ib 6 G  en 3 G  rstb 3 G  out 2 SD}
-# nets with a trunk even if they reach one channel only (MIM and resistor at the right)
+# nets with a trunk even if they reach one channel only
 set FORCETRUNK {gaten out}
 # the Miller capacitor: its bottom plate (cz) on the resistor's cz track (channel 3, gate side)
 set CZCH 3
-# trunk order, left to right (gaten and out last: they go on to the MIM and the resistor)
+# trunk order, left to right (nets that need none are skipped)
 set TRUNKORDER {inn inp tail x1 ib nbias vbn vbp xn xp enb en rstb hold run gatep gaten out cz}
 
 # ---------------------------------------------------------------------------
