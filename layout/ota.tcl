@@ -1,31 +1,11 @@
-# ota.tcl: layout of the op-amp cell `ota` (cells/ota.spice), drawn by hand in Magic.
-#
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl
-# Writes build/layout/ota.mag and the generated device cells beside it (writeall force).
-#
-# Scheme. Devices come from the kit's generators (magic::gencell), each with its own guard
-# ring (the ring is the body tie: n-tap in the device's own n-well, p-tap for NMOS). They
-# stand in rows, all with the gate contacts on top. Between two rows runs a channel of
-# horizontal metal2 tracks: the lower tracks take the gates of the row below (metal1 stubs
-# going up from the gate straps), the upper tracks take the source/drain columns and the
-# ring of the row above (metal1 stubs going down). Nets that reach more than one channel
-# run up and down on metal1 trunks right of the rows; vdda and vssa on a metal1 trunk at
-# the left edge, to the rails at the top (vdda) and bottom (vssa). Metal3/metal4 are used
-# only by the Miller MIM capacitor and its via stacks (it sits beside the input pair, over
-# the channels and the trunks). Pins: inp inn out ib en rstb on metal2 at the left edge
-# (x = 0), vssa on the bottom rail, vdda on the top rail (metal1 and metal2, labels on metal2).
-#
-# The geometry table below is what the kit's generators draw for these exact parameters
-# (read once from the generated cells); pass 1 checks each device against it.
-
 set projroot [pwd]
 set outdir [file join $projroot build layout]
 file mkdir $outdir
 
-# ---------------------------------------------------------------------------
-# device geometry relative to the device cell's centre (um), as the kit's generator
-# draws it for the parameters below: S/D columns {x ybottom ytop}, gate contact pads
+# device geometry relative to the device cell's centre (um). This is what the kit's
+# generators draw for the parameters below, read once from the generated cells; pass 1 stops
+# if a device differs from it, since every stub and track is placed from this table.
+# Geometry: S/D columns {x ybottom ytop}, gate contact pads
 # {x1 y1 x2 y2} one per finger, left side of the guard ring (metal1) {x1 y1 x2 y2}
 set G(PIN,cols) {{-11.45 -5.18 4.82} {-9.16 -5.18 4.82} {-6.87 -5.18 4.82} {-4.58 -5.18 4.82} {-2.29 -5.18 4.82} {0 -5.18 4.82} {2.29 -5.18 4.82} {4.58 -5.18 4.82} {6.87 -5.18 4.82} {9.16 -5.18 4.82} {11.45 -5.18 4.82}}
 set G(PIN,gates) {{-11.285 5.025 -9.325 5.255} {-8.995 5.025 -7.035 5.255} {-6.705 5.025 -4.745 5.255} {-4.415 5.025 -2.455 5.255} {-2.125 5.025 -0.165 5.255} {0.165 5.025 2.125 5.255} {2.455 5.025 4.415 5.255} {4.745 5.025 6.705 5.255} {7.035 5.025 8.995 5.255} {9.325 5.025 11.285 5.255}}
@@ -95,7 +75,6 @@ array set GEN {
 # gate contacts on top only; guard ring with metal1 on its left side only
 set COMMON {topc 1 botc 0 guard 1 viagl 100 viagr 0 viagt 0 viagb 0}
 
-# ---------------------------------------------------------------------------
 # rows, bottom to top: name, gap between devices, then per device:
 #   instance type {net of each S/D column, left to right} {net of each gate finger} ring-net
 # Multi-finger devices: a column shared by two fingers carries one schematic device
@@ -160,7 +139,6 @@ set CZCH 3
 # trunk order, left to right (nets that need none are skipped)
 set TRUNKORDER {inn inp tail x1 ib nbias vbn vbp xn xp enb en rstb hold run gatep gaten out cz}
 
-# ---------------------------------------------------------------------------
 set PITCH 0.46       ;# track pitch in a channel (metal2 0.26 wide, 0.2 apart)
 set MARGIN 0.45      ;# first/last track to the row edge
 set X0 3.0           ;# left edge of the device rows
@@ -195,7 +173,7 @@ units microns
 snap internal
 drc off
 
-# ---- pass 1: generate every device, far below, and read its size ----------
+# pass 1: generate every device, far below, and read its size
 set rowlist {}
 set xgen 0
 foreach {rname gap devs} $ROWS {
@@ -232,7 +210,7 @@ foreach {rname gap devs} $ROWS {
 }
 set nrows [llength $rowlist]
 
-# ---- channels: channel k lies below row k; channel nrows above the last row ----
+# channels: channel k lies below row k; channel nrows above the last row
 proc uniq {l} { set o {}; foreach e $l { if {[lsearch -exact $o $e] < 0} { lappend o $e } }; return $o }
 for {set k 0} {$k <= $nrows} {incr k} {
   set g {}; set sd {}
@@ -251,7 +229,7 @@ for {set k 0} {$k <= $nrows} {incr k} {
   set CH($k,SD) $sd
 }
 
-# ---- vertical placement ----
+# vertical placement
 set y $RAILH
 for {set k 0} {$k <= $nrows} {incr k} {
   # one net on both sides of the channel may take a single track between the two zones:
@@ -282,7 +260,7 @@ for {set k 0} {$k <= $nrows} {incr k} {
 }
 set YTOPRAIL [r5 $y]
 
-# ---- horizontal placement, move devices ----
+# horizontal placement, move devices
 set XRIGHT 0
 foreach rname $rowlist {
   set x $X0
@@ -309,7 +287,7 @@ foreach rname $rowlist {
 }
 select clear
 
-# ---- stubs from the devices to the channel tracks ----
+# stubs from the devices to the channel tracks
 proc track {k z n} {
   upvar #0 TY TY
   if {![info exists TY($k,$z,$n)]} { error "no track for $n in channel $k $z" }
@@ -375,7 +353,7 @@ foreach rname $rowlist {
   incr k
 }
 
-# ---- trunks: nets in more than one channel slot ----
+# trunks: nets in more than one channel slot
 foreach key [array names TX] {
   lassign [split $key ,] k z n
   lappend SLOTS($n) [list $k $z]
@@ -404,7 +382,7 @@ foreach {n k z} $PINS {
   set PINY($n) [track $k $z $n]
 }
 
-# ---- Miller capacitor over the free area right of the input pair (rows P2a, P2b) ----
+# Miller capacitor over the free area right of the input pair (rows P2a, P2b)
 # xcc1: top plate (metal4) gaten, bottom plate (metal3) cz. Plate geometry of the kit's
 # 30 x 30 cell about its centre: metal3 +-15.93 x +-15.2, capm -15.73..14.27 x +-15,
 # metal4 of the top plate -15.535..14.075.
@@ -475,7 +453,7 @@ foreach n $trunks {
   R metal1 [expr {$TRX($n) - 0.13}] [expr {[lindex $ys 0] - 0.13}] [expr {$TRX($n) + 0.13}] [expr {[lindex $ys end] + 0.13}]
 }
 
-# ---- rails and supply trunk ----
+# rails and supply trunk
 set XCELL [r5 [expr {$XTEND + 1.0}]]
 if {$cx2 + 0.5 > $XCELL} { set XCELL [r5 [expr {$cx2 + 0.5}]] }
 set YTOP [expr {$YTOPRAIL + $RAILH}]
@@ -491,7 +469,7 @@ set vddmin [lindex [lsort -real $SUPY(vdda)] 0]
 R metal1 [expr {$XSUP - 0.9}] 0 [expr {$XSUP + 0.9}] [expr {$vssmax + 0.3}]
 R metal1 [expr {$XSUP - 0.9}] [expr {$vddmin - 0.3}] [expr {$XSUP + 0.9}] $YTOP
 
-# ---- labels and ports ----
+# labels and ports
 proc pin {name layer x1 y1 x2 y2} {
   box values [r5 $x1] [r5 $y1] [r5 $x2] [r5 $y2]
   label $name c $layer
