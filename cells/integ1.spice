@@ -43,10 +43,4 @@ xssum plate p2 sum vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xrsum sum rst vgnd vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrcmn out rst vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrcmp out rstb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire estimates, with the mim bottom-plate load on drive and out
-cwire1 drive vssa 25f
-cwire2 plate vssa 10f
-cwire3 sum vssa 15f
-cwire4 out vssa 80f
 .ends integ1

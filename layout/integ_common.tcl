@@ -340,8 +340,9 @@ proc mim_array {w l x0 y0 plan bus_nets} {
     return $array_info
 }
 
-# op-amp instance: every pin found by its label and taken out of the cell's bottom or right edge
-proc place_ota {x y column_x pin_trunk} {
+# op-amp instance: every pin found by its label and taken out of the cell's bottom or right edge;
+# mirrored puts its left edge on the right
+proc place_ota {x y pin_trunk mirrored} {
     set here [cellname list self]
     load ota
     select top cell
@@ -358,30 +359,35 @@ proc place_ota {x y column_x pin_trunk} {
         dict set pins $net [list $rect [lindex $layers 0]]
     }
     load $here
-    set scale [expr {[ota_scale]}]
+    set scale [ota_scale]
     lassign $own ox1 oy1 ox2 oy2
     box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
     getcell ota
+    if {$mirrored} {sideways}
     select cell
     lassign [box values] px1 py1 px2 py2
-    set dx [expr {($px1 - $ox1) / $scale}]
-    set dy [expr {($py1 - $oy1) / $scale}]
-    set right [expr {$px2 / $scale}]
-    set bottom [expr {$py1 / $scale}]
+    select clear
+    set right [expr {$px2 / double($scale)}]
+    set bottom [expr {$py1 / double($scale)}]
 
     # right-edge pins take columns in order of height, so that their routes never cross
     set right_pins {}
     dict for {net pin} $pins {
         lassign $pin rect layer
         lassign $rect lx1 ly1 lx2 ly2
-        set lx1 [expr {$lx1 / $scale + $dx}]
-        set lx2 [expr {$lx2 / $scale + $dx}]
-        set ly1 [expr {$ly1 / $scale + $dy}]
-        set ly2 [expr {$ly2 / $scale + $dy}]
+        if {$mirrored} {
+            lassign [list [expr {$px1 + $ox2 - $lx2}] [expr {$px1 + $ox2 - $lx1}]] lx1 lx2
+        } else {
+            lassign [list [expr {$px1 + $lx1 - $ox1}] [expr {$px1 + $lx2 - $ox1}]] lx1 lx2
+        }
+        set lx1 [expr {$lx1 / double($scale)}]
+        set lx2 [expr {$lx2 / double($scale)}]
+        set ly1 [expr {($py1 + $ly1 - $oy1) / double($scale)}]
+        set ly2 [expr {($py1 + $ly2 - $oy1) / double($scale)}]
         if {$layer ni {metal1 metal2}} {error "ota pin $net is on $layer"}
-        set half [expr {max(0.15, min(0.3, ($lx2 - $lx1) / 2))}]
         if {abs($ly1 - $bottom) < 0.01} {
-            set xc [expr {($lx1 + $lx2) / 2}]
+            set half [expr {max(0.13, min(0.3, ($lx2 - $lx1) / 2))}]
+            set xc [on_grid [expr {($lx1 + $lx2) / 2}]]
             if {$layer eq "metal1"} {
                 rect metal1 [expr {$xc - $half}] $bottom [expr {$xc + $half}] [expr {$bottom - 0.8}]
                 via1 $xc [expr {$bottom - 0.6}]
@@ -390,12 +396,13 @@ proc place_ota {x y column_x pin_trunk} {
             }
             branch [dict get $pin_trunk $net] $xc [expr {$bottom - 0.6}]
         } elseif {abs($lx2 - $right) < 0.01} {
-            lappend right_pins [list $net [expr {($ly1 + $ly2) / 2}] $layer [expr {max(0.15, min(0.3, ($ly2 - $ly1) / 2))}]]
+            set half [expr {max(0.13, min(0.3, ($ly2 - $ly1) / 2))}]
+            lappend right_pins [list $net [on_grid [expr {($ly1 + $ly2) / 2}]] $layer $half]
         } else {
             error "ota pin $net is on neither its bottom nor its right edge"
         }
     }
-    set column $column_x
+    set column [expr {$right + 1.5}]
     foreach pin [lsort -real -index 1 $right_pins] {
         lassign $pin net yc layer half
         rect $layer $right [expr {$yc - $half}] $column [expr {$yc + $half}]
@@ -413,4 +420,64 @@ proc ota_scale {} {
     set scale [lindex [box values] 2]
     box {*}$saved
     return $scale
+}
+
+# writes the top cell and its own generated devices; the op-amp's cells are left as its script
+# wrote them, because rewriting them here stores them at half scale
+proc save_cells {top} {
+    set theirs [concat ota [cellname list children ota]]
+    set mine {}
+    foreach cell [cellname list children $top] {
+        if {$cell ni $theirs} {lappend mine $cell}
+    }
+    writeall force $top {*}$mine
+}
+
+# one integrator: op-amp on the left, mim array on the right, switches under the array, pins on the
+# right edge
+proc integrator {cell ports clock_nets signal_nets unit plan buses devices_n devices_p} {
+    global trunk_pitch
+    drc off
+    file mkdir build/layout
+    cd build/layout
+    file delete -force $cell.mag
+    load $cell
+
+    # channels: clock trunks under the switches, signal trunks between the switches and the array
+    set y 1.0
+    foreach net $clock_nets {
+        trunk $net $y
+        set y [expr {$y + $trunk_pitch}]
+    }
+    set y 21.5
+    foreach net $signal_nets {
+        trunk $net $y
+        set y [expr {$y + $trunk_pitch}]
+    }
+    set ysignal_top [expr {$y - $trunk_pitch}]
+
+    # op-amp, mirrored so that its signal pins face the array
+    set pin_trunk {inp vgnd inn inn out out ib ib en en rstb rstb vdda vdda vssa vssa}
+    lassign [place_ota 1.0 [expr {$ysignal_top + 1.7}] $pin_trunk 1] ota_right column
+
+    # capacitors
+    set x0 [expr {max($ota_right, $column) + 3.0}]
+    set info [mim_array $unit $unit $x0 [expr {$ysignal_top + 3.2}] $plan $buses]
+    foreach net [concat sum plate $buses] {
+        drop3 $net {*}[dict get $info $net]
+    }
+    lassign [dict get $info ring_tie] x y
+    drop3 vssa $x [expr {$y + 0.5}]
+
+    # switches
+    set xlast [switch_row nfet [expr {$x0 + 16.0}] 2.5 18.5 $devices_n vssa left]
+    set xlast [switch_row pfet [expr {$xlast + 5.0}] 2.8 17.5 $devices_p vdda right]
+
+    set xright [on_grid [expr {max([dict get $info right], $xlast + 4.0) + 1.0}]]
+    draw_trunks $xright
+    draw_pins $ports $xright
+
+    select top cell
+    puts "$cell bbox [box values]"
+    save_cells $cell
 }
