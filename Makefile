@@ -5,18 +5,26 @@ VIN ?= 0.9
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all tools test unit signoff pending mod bench clean
+.PHONY: layout
 
 all: test
 
 tools:
 	@scripts/tools.sh
 
-# the whole check: unit tests of the measurement code, then signoff on every configuration,
-# then the open items; the pending list is printed whatever the verdict
-test: tools unit
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+# the whole check: unit tests of the measurement code, the layouts, then signoff on every
+# configuration, then the open items; the pending list is printed whatever the verdict
+test: tools unit layout
+	@status=0; for config in $(CONFIGS); do \
+	log=build/$$(basename $$config .toml).signoff.log; \
+	{ $(SIGNOFF) run $$config 2>&1; echo "signoff exit status $$?"; } | tee $$log; \
+	grep -q "^signoff exit status 0$$" $$log || status=1; \
+	if grep -q "SIGNOFF FAIL" $$log; then status=1; fi; \
+	done; \
 	echo "== signoff/pending: open items"; cat signoff/pending; exit $$status
 
 unit: tools
@@ -24,6 +32,12 @@ unit: tools
 
 signoff: tools
 	$(SIGNOFF) run $(CONFIG)
+
+# the op-amp first, since both integrators place it
+layout:
+	$(MAGIC) layout/ota.tcl
+	$(MAGIC) layout/integ1.tcl
+	$(MAGIC) layout/integ2.tcl
 
 pending:
 	@echo "== signoff/pending: open items"

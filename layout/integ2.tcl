@@ -31,5 +31,9 @@ set devices_p {
     {sky130_fd_pr__pfet_01v8_lvt rcmp 4 0.35 out rstb vcm}
 }
 
-integrator integ2 $ports $clock_nets $signal_nets 7.76 $plan {out dac sample} $devices_n $devices_p
+# magic exits with status 0 after a script error, so the error is caught and passed on
+if {[catch {integrator integ2 $ports $clock_nets $signal_nets 7.76 $plan {out dac sample} $devices_n $devices_p} message]} {
+    puts stderr "error: $message"
+    exit 1
+}
 quit -noprompt

@@ -15,5 +15,6 @@ if [ "${#missing[@]}" -gt 0 ]; then
 fi
 
 command -v signoff >/dev/null || { echo "error: the signoff command is not installed" >&2; exit 1; }
+command -v magic >/dev/null || { echo "error: magic is not installed" >&2; exit 1; }
 kit="${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
 [ -f "$kit" ] || { echo "error: sky130A not found ($kit)" >&2; exit 1; }
