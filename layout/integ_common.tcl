@@ -480,4 +480,5 @@ proc integrator {cell ports clock_nets signal_nets unit plan buses devices_n dev
     select top cell
     puts "$cell bbox [box values]"
     save_cells $cell
+    gds write $cell.gds
 }
