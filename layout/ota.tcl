@@ -12,7 +12,12 @@
 # ring of the row above (metal1 stubs going down). Nets that reach more than one channel
 # run up and down on metal1 trunks right of the rows; vdda and vssa on a metal1 trunk at
 # the left edge, to the rails at the top (vdda) and bottom (vssa). Metal3/metal4 are used
-# only by the Miller MIM capacitor and its via stacks. Signal pins sit on the left edge.
+# only by the Miller MIM capacitor and its via stacks (it sits beside the input pair, over
+# the channels and the trunks). Pins: inp inn out ib en rstb on metal2 at the left edge
+# (x = 0), vssa on the bottom rail, vdda on the top rail (metal1 and metal2, labels on metal2).
+#
+# The geometry table below is what the kit's generators draw for these exact parameters
+# (read once from the generated cells); pass 1 checks each device against it.
 
 set projroot [pwd]
 set outdir [file join $projroot build layout]
@@ -37,10 +42,10 @@ set G(NS,ringL) {-8.83 -4.605 -8.6 4.605}
 set G(ML2,cols) {{-14.29 -3.655 3.345} {0 -3.655 3.345} {14.29 -3.655 3.345}}
 set G(ML2,gates) {{-14.125 3.505 -0.165 3.735} {0.165 3.505 14.125 3.735}}
 set G(ML2,ringL) {-14.975 -4.105 -14.745 4.105}
-# poly resistor: lower end as a column, upper end as a gate pad, no metal on its ring
+# poly resistor: lower end as a column, upper end as a gate pad
 set G(RZ,cols) {{0 -3.8 -1.695}}
 set G(RZ,gates) {{-0.125 1.695 0.125 3.8}}
-set G(RZ,ringL) {}
+set G(RZ,ringL) {-0.855 -4.37 -0.625 4.37}
 set G(XMN,cols) {{-0.64 -2.655 2.345} {0 -2.655 2.345} {0.64 -2.655 2.345}}
 set G(XMN,gates) {{-0.475 2.505 -0.165 2.735} {0.165 2.505 0.475 2.735}}
 set G(XMN,ringL) {-1.325 -3.105 -1.095 3.105}
@@ -76,7 +81,7 @@ array set GEN {
   PB1  {pfet_01v8 {w 8 l 4 nf 1}}
   NS   {nfet_01v8_lvt {w 8 l 16 nf 1}}
   ML2  {nfet_01v8_lvt {w 7 l 14 nf 2}}
-  RZ   {res_high_po_0p35 {l 3.5}}
+  RZ   {res_high_po_0p35 {l 3.5 guard 1 viagl 100}}
   XMN  {nfet_01v8_lvt {w 5 l 0.35 nf 2}}
   XMP  {pfet_01v8_lvt {w 5 l 0.35 nf 4}}
   NREP {nfet_01v8_lvt {w 2 l 0.35 nf 2}}
@@ -96,16 +101,16 @@ set COMMON {topc 1 botc 0 guard 1 viagl 100 viagr 0 viagt 0 viagb 0}
 # Multi-finger devices: a column shared by two fingers carries one schematic device
 # (two half-width fingers); xm1*/xm2* are 2 fingers of w=10 each per device.
 set ROWS {
-  N1 1.0 {
-    xmnb   NS {vssa nbias} {nbias} vssa
+  N1 1.4 {
     xmbot  NS {vssa gaten} {nbias} vssa
+    xmnb   NS {vssa nbias} {nbias} vssa
     xmrefp NS {vssa vbp}   {nbias} vssa
   }
-  N2 1.0 {
+  N2 1.4 {
     xm34a ML2 {x1 vssa gaten} {x1 x1} vssa
     xm34b ML2 {gaten vssa x1} {x1 x1} vssa
   }
-  N3 0.9 {
+  N3 1.4 {
     xmnrep   NREP {vssa xn vbn} {xn vbn} vssa
     xmfn     XMFN {gaten gatep} {vbn} vssa
     xmn      XMN  {vssa out vssa} {gaten gaten} vssa
@@ -116,21 +121,7 @@ set ROWS {
     xmoffnb  LN   {nbias vssa} {enb} vssa
     xmoffn   LN   {gaten vssa} {hold} vssa
     xmoffvn  LN   {vbn vssa} {hold} vssa
-    xrz      RZ   {out} {cz} -
-  }
-  P2a 1.5 {
-    xpair_a PIN {tail tail x1 tail gaten tail gaten tail x1 tail tail}
-                {tail inn inn inp inp inp inp inn inn tail} tail
-  }
-  P2b 1.5 {
-    xpair_b PIN {tail tail gaten tail x1 tail x1 tail gaten tail tail}
-                {tail inp inp inn inn inn inn inp inp tail} tail
-  }
-  P1 1.5 {
-    xmprep   PREP {vdda xp} {xp} vdda
-    xmfprep  PREP {xp vbp} {vbp} xp
-    xmfp     FP   {gatep gaten} {vbp} gatep
-    xmp      XMP  {vdda out vdda out vdda} {gatep gatep gatep gatep} vdda
+    xrz      RZ   {out} {cz} vssa
     xmeninvp LP   {enb vdda} {en} vdda
     xmholdp1 LP   {hold vdda} {en} vdda
     xmholdp2 LP   {hold vdda} {rstb} vdda
@@ -139,27 +130,42 @@ set ROWS {
     xmoffp   LP   {gatep vdda} {run} vdda
     xmoffvp  LP   {vbp vdda} {run} vdda
   }
+  P2a 1.5 {
+    xpair_a PIN {tail tail x1 tail gaten tail gaten tail x1 tail tail}
+                {tail inn inn inp inp inp inp inn inn tail} tail
+    xmprep   PREP {vdda xp} {xp} vdda
+    xmfprep  PREP {xp vbp} {vbp} xp
+  }
+  P2b 1.5 {
+    xpair_b PIN {tail tail gaten tail x1 tail x1 tail gaten tail tail}
+                {tail inp inp inn inn inn inn inp inp tail} tail
+    xmfp     FP   {gatep gaten} {vbp} gatep
+    xmp      XMP  {vdda out vdda out vdda} {gatep gatep gatep gatep} vdda
+  }
   P3 1.5 {
     xmbias PB12 {gatep vdda tail vdda tail vdda ib vdda tail vdda tail vdda vbn}
                 {ib ib ib ib ib ib ib ib ib ib ib ib} vdda
     xmrefnb PB1 {nbias vdda} {ib} vdda
   }
 }
+# gap between two devices of the types below (no n-well); otherwise the row's gap
+set NTYPES {NS ML2 NREP XMFN XMN LN LN5 RZ}
+set NGAP 0.9
 # pins on the left edge: net, channel, zone (G: gate tracks, SD: column tracks)
-set PINS {inn 4 G  inp 4 G  ib 7 G  en 6 G  rstb 6 G  out 2 SD}
-# nets with a trunk even if they reach one channel only (MIM and resistor at the right)
+set PINS {inn 4 G  inp 5 G  ib 6 G  en 3 G  rstb 3 G  out 2 SD}
+# nets with a trunk even if they reach one channel only
 set FORCETRUNK {gaten out}
 # the Miller capacitor: its bottom plate (cz) on the resistor's cz track (channel 3, gate side)
 set CZCH 3
-# trunk order, left to right (gaten and out last: they go on to the MIM and the resistor)
+# trunk order, left to right (nets that need none are skipped)
 set TRUNKORDER {inn inp tail x1 ib nbias vbn vbp xn xp enb en rstb hold run gatep gaten out cz}
 
 # ---------------------------------------------------------------------------
-set PITCH 0.5        ;# track pitch in a channel (metal2 0.26 wide)
-set MARGIN 0.6       ;# first/last track to the row edge
+set PITCH 0.46       ;# track pitch in a channel (metal2 0.26 wide, 0.2 apart)
+set MARGIN 0.45      ;# first/last track to the row edge
 set X0 3.0           ;# left edge of the device rows
 set RAILH 2.0        ;# height of the vdda/vssa rails
-set TPITCH 0.6       ;# trunk pitch
+set TPITCH 0.46      ;# trunk pitch (metal1 0.26 wide, 0.2 apart)
 
 proc r5 {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc R {layer x1 y1 x2 y2} {
@@ -171,6 +177,12 @@ proc V1 {x y} {
   R metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
   R metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
   R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+# via2 (metal2 to metal3), metal2 longer horizontally, no taller than a track pad
+proc V2 {x y} {
+  R metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+  R metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+  R via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 # metal1 stub 0.23 wide from y1 to y2 at x
 proc M1V {x y1 y2} {
@@ -207,6 +219,11 @@ foreach {rname gap devs} $ROWS {
     set COLS($inst) $cols
     set GATES($inst) $gates
     set RING($inst) $ring
+    # the table above must describe what the generator drew: check the ring's place
+    if {1} {
+      set d [expr {abs($W($inst) / 2.0 + [lindex $G($type,ringL) 0])}]
+      if {$d > 0.2} { error "$inst: the generator's $type differs from the geometry table ($d um)" }
+    }
     if {[llength $cols] != [llength $G($type,cols)] || [llength $gates] != [llength $G($type,gates)]} {
       error "$inst: net lists do not fit the device's columns/fingers"
     }
@@ -237,9 +254,18 @@ for {set k 0} {$k <= $nrows} {incr k} {
 # ---- vertical placement ----
 set y $RAILH
 for {set k 0} {$k <= $nrows} {incr k} {
+  # one net on both sides of the channel may take a single track between the two zones:
+  # the top gate track is then also the bottom column track
+  set shared ""
+  foreach n $CH($k,G) { if {$n in $CH($k,SD)} { set shared $n; break } }
+  if {$shared ne ""} {
+    set CH($k,G) [concat [lsearch -all -inline -not -exact $CH($k,G) $shared] [list $shared]]
+    set CH($k,SD) [concat [list $shared] [lsearch -all -inline -not -exact $CH($k,SD) $shared]]
+  }
   set i 0
   foreach z {G SD} {
     foreach n $CH($k,$z) {
+      if {$z eq "SD" && $n eq $shared} { incr i -1 }
       set TY($k,$z,$n) [expr {$y + $MARGIN + $i * $PITCH}]
       set TX($k,$z,$n) {}
       incr i
@@ -260,16 +286,25 @@ set YTOPRAIL [r5 $y]
 set XRIGHT 0
 foreach rname $rowlist {
   set x $X0
+  set prev ""
   foreach inst $RDEV($rname) {
+    if {$prev ne ""} {
+      if {$TYPE($prev) in $NTYPES && $TYPE($inst) in $NTYPES} {
+        set x [expr {$x + $NGAP}]
+      } else {
+        set x [expr {$x + $RGAP($rname)}]
+      }
+    }
+    set prev $inst
     select cell $inst
     box values {*}[select bbox]
     move to [r5 $x] $RY($rname)
     lassign [select bbox] bx1 by1 bx2 by2
     set OX($inst) [expr {($bx1 + $bx2) / 2.0}]
     set OY($inst) [expr {($by1 + $by2) / 2.0}]
-    set x [expr {$x + $W($inst) + $RGAP($rname)}]
+    set x [expr {$x + $W($inst)}]
   }
-  set xe [expr {$x - $RGAP($rname)}]
+  set xe $x
   if {$xe > $XRIGHT} { set XRIGHT $xe }
 }
 select clear
@@ -369,19 +404,19 @@ foreach {n k z} $PINS {
   set PINY($n) [track $k $z $n]
 }
 
-# ---- Miller capacitor over the free area right of rows N3, P2a, P2b ----
+# ---- Miller capacitor over the free area right of the input pair (rows P2a, P2b) ----
 # xcc1: top plate (metal4) gaten, bottom plate (metal3) cz. Plate geometry of the kit's
 # 30 x 30 cell about its centre: metal3 +-15.93 x +-15.2, capm -15.73..14.27 x +-15,
 # metal4 of the top plate -15.535..14.075.
 set ycz $TY($CZCH,G,cz)
 set xfree 0
-foreach rname {N3 P2a P2b} {
+foreach rname {P2a P2b} {
   foreach inst $RDEV($rname) {
     set e [expr {$OX($inst) + $W($inst) / 2.0}]
     if {$e > $xfree} { set xfree $e }
   }
 }
-set XM [r5 [expr {$xfree + 3.5 + 15.93}]]
+set XM [r5 [expr {$xfree + 3.0 + 15.93}]]
 set YM [r5 [expr {$ycz + 1.0 + 15.2}]]
 box values $XM $YM $XM $YM
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcc1 w 30 l 30
@@ -396,8 +431,7 @@ select clear
 # cz: via2 on the cz track, metal3 tab up to the bottom plate
 set xv [expr {$XM - 12.0}]
 lappend TX($CZCH,G,cz) $xv
-R metal2 [expr {$xv - 0.285}] [expr {$ycz - 0.2}] [expr {$xv + 0.285}] [expr {$ycz + 0.2}]
-R via2 [expr {$xv - 0.2}] [expr {$ycz - 0.2}] [expr {$xv + 0.2}] [expr {$ycz + 0.2}]
+V2 $xv $ycz
 R metal3 [expr {$xv - 0.4}] [expr {$ycz - 0.3}] [expr {$xv + 0.4}] [expr {$YM - 15.1}]
 # gaten: a gaten track that passes left of the plate, within its height
 set yg ""
@@ -409,8 +443,7 @@ foreach key [list 4,SD,gaten 3,SD,gaten 5,SD,gaten] {
 }
 if {$yg eq ""} { error "no gaten track reaches the capacitor" }
 set xg [expr {$XM - 15.93 - 1.6}]
-R metal2 [expr {$xg - 0.285}] [expr {$yg - 0.2}] [expr {$xg + 0.285}] [expr {$yg + 0.2}]
-R via2 [expr {$xg - 0.2}] [expr {$yg - 0.2}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
+V2 $xg $yg
 R metal3 [expr {$xg - 0.4}] [expr {$yg - 0.4}] [expr {$xg + 0.4}] [expr {$yg + 0.4}]
 R via3 [expr {$xg - 0.2}] [expr {$yg - 0.2}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
 R metal4 [expr {$xg - 0.4}] [expr {$yg - 0.4}] [expr {$XM - 15.3}] [expr {$yg + 0.4}]

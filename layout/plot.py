@@ -1,48 +1,39 @@
-import os
-import sys
-
+# plot.py: a PNG of the drawn op-amp, for a look.
+# Run from the project root after layout/ota.tcl and `signoff extract` (which writes build/extracted/ota.gds):
+#   klayout -zz -r layout/plot.py [-rd gds=build/extracted/ota.gds] [-rd png=build/layout/ota.png]
 import pya
 
-# sky130 gds layers, drawn bottom to top
-LAYERS = [
-    ("nwell", 64, 20, 0x7f7f7f),
-    ("diff", 65, 20, 0x2ca02c),
-    ("poly", 66, 20, 0xd62728),
-    ("li1", 67, 20, 0x9467bd),
-    ("met1", 68, 20, 0x1f77b4),
-    ("met2", 69, 20, 0xff7f0e),
-    ("met3", 70, 20, 0x17becf),
-    ("capm", 89, 44, 0xbcbd22),
-    ("met4", 71, 20, 0xe377c2),
-]
+gds = globals().get("gds", "build/extracted/ota.gds")
+png = globals().get("png", "build/layout/ota.png")
 
-WIDTH = 900
+# sky130 GDS layers shown, with their colours
+SHOWN = {
+    (64, 20): 0x4060c0,  # nwell
+    (65, 20): 0x00a000,  # diff
+    (66, 20): 0xd03030,  # poly
+    (67, 20): 0x8080ff,  # li1
+    (68, 20): 0x4040ff,  # met1
+    (69, 20): 0xff8000,  # met2
+    (70, 20): 0x00c0c0,  # met3
+    (71, 20): 0xc000c0,  # met4
+    (89, 44): 0xff0080,  # capm
+    (69, 5): 0xffff00,   # met2 label
+}
 
-
-def plot(gds, png):
-    view = pya.LayoutView()
-    view.load_layout(gds, False)
-    view.max_hier()
-    for name, layer, datatype, color in LAYERS:
-        props = pya.LayerPropertiesNode()
-        props.source = f"{layer}/{datatype}@1"
-        props.name = name
-        props.fill_color = color
-        props.frame_color = color
-        props.dither_pattern = 1
-        props.transparent = True
-        view.insert_layer(view.end_layers(), props)
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.zoom_fit()
-    box = view.active_cellview().layout().top_cell().dbbox()
-    height = int(WIDTH * box.height() / box.width())
-    view.save_image(png, WIDTH, height)
-
-
-for cell in ("integ1", "integ2"):
-    gds = os.path.join("build", "layout", cell + ".gds")
-    if not os.path.exists(gds):
-        sys.exit(f"error: {gds} is missing; run make layout first")
-    plot(gds, os.path.join("doc", cell + "_layout.png"))
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.max_hier()
+it = view.begin_layers()
+while not it.at_end():
+    lp = it.current()
+    colour = SHOWN.get((lp.source_layer, lp.source_datatype))
+    lp.visible = colour is not None
+    if colour is not None:
+        lp.fill_color = colour
+        lp.frame_color = colour
+        lp.dither_pattern = 1
+    view.set_layer_properties(it, lp)
+    it.next()
+view.zoom_fit()
+view.save_image(png, 1400, 1800)
+print("wrote", png)
