@@ -405,10 +405,9 @@ proc place_ota {x y pin_trunk mirrored} {
     set column [expr {$right + 1.5}]
     foreach pin [lsort -real -index 1 $right_pins] {
         lassign $pin net yc layer half
-        rect $layer $right [expr {$yc - $half}] $column [expr {$yc + $half}]
+        rect $layer $right [expr {$yc - $half}] [expr {$column + 0.13}] [expr {$yc + $half}]
         if {$layer eq "metal1"} {via1 $column $yc}
-        if {$layer eq "metal2"} {rect metal2 [expr {$column - 0.23}] [expr {$yc - 0.23}] [expr {$column + 0.23}] [expr {$yc + 0.23}]}
-        branch [dict get $pin_trunk $net] $column $yc
+        branch [dict get $pin_trunk $net] $column [expr {$yc + $half}]
         set column [expr {$column + 1.0}]
     }
     return [list $right $column]
