@@ -33,8 +33,8 @@ with `vdac` = 1.4 V when d = 1 and 0.4 V otherwise.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with junction areas and
-estimated wire loads, in the `.ci/run` of commit 3abb999 on a clean clone
+Every figure below comes from the schematic, with junction areas and estimated wire loads, in
+the `.ci/run` of commit 3abb999 on a clean clone, before the integrators were drawn
 (ngspice 45, sky130A). The worst corner of the four is given.
 
 | row | specification | figure | worst at |
@@ -54,8 +54,48 @@ estimated wire loads, in the `.ci/run` of commit 3abb999 on a clean clone
 | offset_sigma_stretch | at most 1.2 mV | 1.59 mV, missed | tt |
 
 Not built yet, and listed in `signoff/pending`: the model and its SNDR and agreement rows, the
-decimator and its rows, the layouts of integ1 and integ2 (the rows that the specification holds
-extracted are met here on the schematic only), and the four planted faults.
+decimator and its rows, and three of the four planted faults.
+
+## Layout
+
+integ1 and integ2 are drawn by `layout/integ1.tcl` and `layout/integ2.tcl`, which share
+`layout/integ_common.tcl`. They place the kit's device generators and the op-amp cell of
+`layout/ota.tcl`, and wire them by hand. `make layout` writes all three cells into
+`build/layout/`. Each integrator has its op-amp on the left, mirrored so that its signal pins
+face the capacitor array. The MIM units sit on the right in one array with a ring of dummy units,
+whose plates are tied to vssa, and the sampling units are spread through the integrating units
+about the array centre. The switches stand under the array between two channels of metal1
+trunks, the signal trunks above them and the clock trunks below them, so the summing node runs
+beside no clock line. Every port is a labelled trunk end on the right edge.
+
+| cell | capacitor array | size | area |
+|---|---|---|---|
+| integ1 | 4 Cs1 and 16 Ci1 units of 11.03 um, 5 x 4 inside a ring of 22 dummies | 201.1 x 131.5 um | 26,443 um2 |
+| integ2 | 2 Cs2, 1 Cd2, 8 Ci2 and 1 dummy unit of 7.76 um, 4 x 3 inside a ring of 18 dummies | 166.6 x 132.6 um | 22,089 um2 |
+
+Both cells have no DRC error in Magic's full rules nor in the kit's KLayout deck, and match
+their schematics in LVS. Their wire-estimate capacitors are gone from `cells/integ1.spice` and
+`cells/integ2.spice`, since the extracted capacitance takes their place.
+`klayout -zz -r layout/plot_integ.py`, run after `make layout`, draws
+`doc/integ1_layout.png` and `doc/integ2_layout.png` from the GDS that Magic writes.
+
+Extracted (capacitance only), worst of the four corners:
+
+| row | specification | figure | worst at |
+|---|---|---|---|
+| pm_int1, integrator 1 loop phase margin | at least 55 deg | 70.7 deg | tt |
+| pm_int2, integrator 2 loop phase margin | at least 55 deg | 69.3 deg | ss_hot |
+| settle_int1, 0.1 % settling of a 0.25 V step | at most 450 ns | 289 ns | ss_hot |
+| peak_source, sourced peak over quiescent | at least 5 | 29.8 | ss_hot |
+| peak_sink, sunk peak over quiescent | at least 5 | 6.9 | ff_hot |
+| stack_headroom (own row) | at least 100 mV | 471 mV | ss_cold |
+| switch_tau (own row) | at most 40 ns | 11.3 ns | ss_cold |
+| noise_ota1, .noise estimate (own row) | at most 5 uV | 3.6 uV | ff_hot |
+
+The phase margins come from `signoff run` on `signoff/integ1.toml` and `signoff/integ2.toml`.
+The other rows come from `signoff sim signoff/abbdsm.toml BENCH --corner C`, one corner at a time,
+with the bias block and the phase generator on their schematics. The integ1 loop bench loads
+integ1 with the extracted integ2, which `signoff/integ1.toml` lists for that reason.
 
 ## Getting started
 
@@ -66,7 +106,7 @@ signoff or the kit is missing. Two commands do the rest:
 
 ```
 make mod VIN=1.15     # the modulator on transistors at tt for one DC input; prints mean and err
-make test             # unit tests, then signoff run on signoff/abbdsm.toml, then signoff/pending
+make test             # unit tests, the layouts, signoff run on every configuration, signoff/pending
 ```
 
 `make bench BENCH=int1_loop CORNER=ss_cold` runs one bench at one corner while designing.
@@ -98,10 +138,11 @@ however short, clears the whole wake sequence. Hold en low until vdda is within 
 | folder | contents |
 |---|---|
 | cells/ | one block a file: ota, integ1, integ2, cmp, phases, bias and the top level abbdsm |
+| layout/ | Magic Tcl scripts of the drawn cells, and their plot scripts |
 | benches/ | ngspice decks, one a bench |
 | meas/ | measurement code run after the decks: weighted mean, drive ratio, settling time |
 | tests/ | unit tests of meas/, with their inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | the design review and the design notes |
 
 `cells/phases.spice` is written by `cells/phases_gen.py`; edit the generator, not the netlist.
