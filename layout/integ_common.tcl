@@ -1,5 +1,3 @@
-# shared drawing procedures for integ1 and integ2, in microns
-
 proc on_grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
@@ -96,14 +94,17 @@ proc draw_pins {ports xright} {
 }
 
 # switch devices, nf = 1, guard ring with metal1 on its top side and the gate contact at the bottom
-# offsets from the device centre: S/D strip x, strip top, gate pad y, ring metal1 top side, ring bottom
+# offsets from the device centre, as the generator draws these two sizes only: half width and
+# height, S/D strip x, strip top, gate pad y, ring metal1 top side, ring bottom
+array set fet_size {nfet {2 0.15} pfet {4 0.35}}
 array set fet_geometry {
     nfet {0.79 1.63 0.22 1.155 -1.12 1.515 1.745 -1.715}
     pfet {0.89 2.655 0.32 2.18 -2.14 2.54 2.77 -2.74}
 }
 
 proc fet {kind model name w l x y} {
-    global fet_geometry
+    global fet_geometry fet_size
+    if {[list $w $l] ne $fet_size($kind)} {error "$name: no $kind geometry for w $w l $l"}
     lassign $fet_geometry($kind) halfw halfh
     box [on_grid [expr {$x - $halfw}]]um [on_grid [expr {$y - $halfh}]]um [on_grid [expr {$x - $halfw}]]um [on_grid [expr {$y - $halfh}]]um
     magic::gencell sky130::$model $name w $w l $l nf 1 topc 0 viagt 100
@@ -172,7 +173,6 @@ proc mim {name w l cx cy} {
 # horizontal gaps: lower track sum of the row below, upper track plate of the row above
 # vertical gaps: left track out of the column to the left, right track the driven net of the column to the right
 proc mim_array {w l x0 y0 plan bus_nets} {
-    global array_info
     set g [mim_geometry $w $l]
     set w3 [dict get $g width3]
     set h3 [dict get $g height3]
@@ -215,6 +215,7 @@ proc mim_array {w l x0 y0 plan bus_nets} {
     set xplate [expr {$xsum + 1.2}]
     set top_lines {}
     set left_lines {}
+    set right_lines {}
 
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $cols} {incr c} {
@@ -272,10 +273,9 @@ proc mim_array {w l x0 y0 plan bus_nets} {
     }
 
     # buses under the array, one a bottom net
-    set ybottom3 [expr {$y0}]
     set ytop_core [expr {[row_y [expr {$rows - 2}]] + $h3 / 2}]
     set bus_y {}
-    set y [expr {$ybottom3 - 0.64}]
+    set y [expr {$y0 - 0.64}]
     foreach net $bus_nets {
         dict set bus_y $net $y
         set y [expr {$y - 1.0}]
@@ -326,14 +326,13 @@ proc mim_array {w l x0 y0 plan bus_nets} {
             set xend $xplate
             set yplate_top [expr {max($yplate_top, $yline)}]
         }
-        rect metal4 [expr {$xcore_left}] [expr {$yline - 0.3}] [expr {$xend + 0.3}] [expr {$yline + 0.3}]
+        rect metal4 $xcore_left [expr {$yline - 0.3}] [expr {$xend + 0.3}] [expr {$yline + 0.3}]
         via3 $xend $yline
     }
 
     set array_info [dict create \
         sum [list $xsum $ysum_top] plate [list $xplate $yplate_top] \
-        ring_tie [list [column_x 0] $y0] \
-        left $x0 right [expr {$xbus}] top [expr {[row_y [expr {$rows - 1}]] + $h3 / 2}]]
+        ring_tie [list [column_x 0] $y0] right $xbus]
     foreach net $bus_nets {
         dict set array_info $net [list [dict get $bus_x $net] [dict get $bus_y $net]]
     }
