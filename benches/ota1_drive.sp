@@ -22,10 +22,16 @@ rrefn vrefn_s vrefn 50
 vin vin_s 0 0.9
 rin vin_s vin 1k
 
-* op-amp bias as the bias block sinks it
-iib_rest ib_rest 0 5u
-iib_up ib_up 0 5u
-iib_down ib_down 0 5u
+* a bias block for each copy, op-amp 2's share into a stand-in load
+iibias_rest 0 ibias_rest {i_bias}
+xbias_rest ibias_rest hi ib_rest ib2_rest vdda_rest 0 bias
+vib2_rest ib2_rest 0 0.6
+iibias_up 0 ibias_up {i_bias}
+xbias_up ibias_up hi ib_up ib2_up vdda_up 0 bias
+vib2_up ib2_up 0 0.6
+iibias_down 0 ibias_down {i_bias}
+xbias_down ibias_down hi ib_down ib2_down vdda_down 0 bias
+vib2_down ib2_down 0 0.6
 
 * at rest: closed loop, out at 0.9 V by a dc-only path
 xrest vin vrefp vrefn vgnd vcm sum_rest sum_rest out_rest ib_rest lo hi lo hi hi lo hi lo lo hi lo hi hi vdda_rest 0 integ1
