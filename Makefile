@@ -3,10 +3,11 @@ CONFIG := signoff/abbdsm.toml
 PYTHON ?= python3
 VIN ?= 0.9
 CORNER ?= tt
+JOBS ?= 4
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all tools test unit signoff pending mod bench clean
+.PHONY: all tools test unit signoff pending mod bench crossings clean
 
 all: test
 
@@ -36,6 +37,14 @@ mod: tools
 # one bench at one corner: make bench BENCH=int1_loop CORNER=ss_cold
 bench: tools
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the shortest bench of each block and the modulator at 0.45 and 1.35 V, at the five crossings;
+# outside ci, four simulations at a time, every figure printed and kept in build/crossings.log
+crossings: tools
+	@mkdir -p build
+	@status=0; $(SIGNOFF) sim crossings/abbdsm_crossings.toml int1_loop int2_loop int1_settle sw_ron \
+		ota1_drive ota1_noise en_off_on mod -j $(JOBS) > build/crossings.log 2>&1 || status=$$?; \
+	cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build
