@@ -1,0 +1,94 @@
+Simulation accuracy of the modulator bench
+==========================================
+
+The modulator bench (mod) runs the transistor modulator for 162 us with a 1 ns maximum time
+step, the default trapezoidal method and the default reltol of 1e-3. Its figures are
+weighted means of 128 bits, and the agreement row holds the model to them within 0.005, so
+the bench's own error must stay well under that.
+
+Convergence
+-----------
+
+The bench was run once at each of three settings, at tt and ss_cold, with v_in = 1.15 V, on
+the netlists of commit 1a44535 (schematic). The two finer settings are a four times finer
+maximum step (0.25 ns) and reltol 1e-4 at the committed 1 ns step. Each run was a scratch
+copy of the bench with only the .tran line or one .options line changed, run by
+``signoff sim signoff/abbdsm.toml mod --corner CORNER --at v_in=1.15``. CPU is the user and
+system time of that command, on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setting
+     - Weighted mean
+     - From the committed setting
+     - CPU
+   * - tt
+     - committed: 1 ns, reltol 1e-3
+     - 0.74832
+     -
+     - 498 s
+   * - tt
+     - 0.25 ns, reltol 1e-3
+     - 0.74856
+     - +0.00024
+     - 1710 s
+   * - tt
+     - 1 ns, reltol 1e-4
+     - 0.74808
+     - -0.00024
+     - 703 s
+   * - ss_cold
+     - committed: 1 ns, reltol 1e-3
+     - 0.74880
+     -
+     - 494 s
+   * - ss_cold
+     - 0.25 ns, reltol 1e-3
+     - 0.74904
+     - +0.00024
+     - 1715 s
+   * - ss_cold
+     - 1 ns, reltol 1e-4
+     - 0.74856
+     - -0.00024
+     - 677 s
+
+At both corners the committed setting is within 0.001 of each finer run. Every difference is
+0.00024, which is 1/4160, the smallest step of the triangular-weighted mean: one bit moved by
+one place near the ends of the window. The two finer settings move the mean in opposite
+directions, so neither is taken as the reference. The finer step costs 3.5 times the CPU of
+the committed run, and reltol 1e-4 costs 1.4 times.
+
+A coarse step and the wake latches
+----------------------------------
+
+At a 5 ns maximum step with the default method, the modulator bench at tt and v_in = 1.35 V
+loses its wake sequence. A scratch copy of the bench with the phase generator's latch nodes
+saved gave a weighted mean of 0.876 (error 0.074) in 138 s of CPU. The outputs of the first
+four wake latches (run1 to run4) fell together at the clk rise at 5 us and then again about
+every 16 us, ten times in the run. Each time rst rose again and the integrators sat in reset for a
+period before the loop restarted. The same run also released the first reset at 1.5 us, half
+a period early, as in the note on the phase generator and the time step.
+
+No node clears the latches. The clear devices of all five latches have their gates on en_b,
+which stays within 7 mV of ground after en rises, and the fifth latch (run5), cleared by the
+same en_b, kept its state. A 5.2 us run of the same deck with every node saved shows the four
+latches changing state inside one accepted time step of 1.0 ns, from 5002.7 ns to 5003.7 ns,
+in which ck rises from 1.02 V to 1.80 V and its 1 ns delayed copy ck_d from 0 V to 0.82 V.
+In that step nodes of the phase generator land well outside the rails (done2_1 at -0.47 V,
+li_1 at 2.15 V), which is the ringing of the trapezoidal method on a step far longer than
+the edges it crosses. The solver then settles each latch pair in its other stable state.
+
+The result is numerical and not a kick that silicon would see, because it depends on the
+integration alone. The same 5.2 us deck and clk edge, at a 5 ns maximum step with method
+gear, or with reltol 1e-4, and with the trapezoidal method at a 2 ns or a 1 ns maximum step,
+kept all five latches. In the circuit, run1 can only fall through a device gated by en_b or by
+its own inverse run1b, and run3 fell in the same step although its latch is shut while clk is
+high and its input rd_2 had not yet moved. The clock feedthrough
+that the 5 ns run did resolve lifts the latch outputs by 10 to 15 mV above vdda, against a
+trip point near half the supply.
+
+The bench therefore keeps its 1 ns maximum step, which resolves the 1 ns offset between ck
+and ck_d that the latches are built on.
