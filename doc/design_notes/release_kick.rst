@@ -60,8 +60,6 @@ those few nanoseconds.
 Status
 ------
 
-Not mended. No row fails: the comparator is held clear through the first p1, and the
-start figures of the en_off_on bench are within their 5 mV bound at every corner. A likely
-remedy is to hold gaten and gatep at their replica levels (xn and xp) in reset rather than
-at the rails, so that the output stage starts from its quiescent point. It has not been
-simulated.
+Not mended, and no remedy has been simulated. No row fails: the comparator is held clear
+through the first p1, and the start figures of the en_off_on bench are within their 5 mV
+bound at every corner and at the five crossings.
