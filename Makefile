@@ -3,12 +3,13 @@ CONFIG := signoff/abbdsm.toml
 PYTHON ?= python3
 VIN ?= 0.9
 CORNER ?= tt
+JOBS ?= 4
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tools test unit signoff pending mod bench layout phases-equal clean
+.PHONY: all tools test unit signoff pending mod bench layout crossings phases-equal clean
 
 all: test
 
@@ -53,6 +54,14 @@ bench: tools
 # the hand-written phase generator against the generated netlist it replaced
 phases-equal: tools
 	scripts/phases_equal.sh 2133947
+
+# the shortest bench of each block and the modulator at 0.45 and 1.35 V, at the five crossings;
+# outside ci, four simulations at a time, every figure printed and kept in build/crossings.log
+crossings: tools
+	@mkdir -p build
+	@status=0; $(SIGNOFF) sim crossings/abbdsm_crossings.toml int1_loop int2_loop int1_settle sw_ron \
+		ota1_drive ota1_noise en_off_on mod -j $(JOBS) > build/crossings.log 2>&1 || status=$$?; \
+	cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build
