@@ -51,9 +51,9 @@ mod: tools
 bench: tools
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the hand-written phase generator against the generated netlist it replaced
+# the hand-written phase generator, as first written, against the generated netlist it replaced
 phases-equal: tools
-	scripts/phases_equal.sh 2133947
+	scripts/phases_equal.sh 2133947 79c813e
 
 # the shortest bench of each block and the modulator at 0.45 and 1.35 V, at the five crossings;
 # outside ci, four simulations at a time, every figure printed and kept in build/crossings.log

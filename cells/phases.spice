@@ -132,9 +132,11 @@ xld2 lead_1 lead_2 vdda vssa phases_inv wp=0.42 wn=0.42 l=4
 xld3 lead_2 lead_3 vdda vssa phases_inv l=0.5
 xld4 lead_3 gate1db vdda vssa phases_inv
 
-* p1e and p1 cores, one nand each so that both rise together. The p1e nand has its second input
-* tied high to match the p1 nand.
-xk1e gate1b vdda core1e vdda vssa phases_nand2 wp=0.84 wn=0.84
+* p1e and p1 cores, one nand each so that both rise together. The p1e nand takes rstb as its
+* second input, so p1e stays high through reset and holds the far plate of every sampling
+* capacitor at vgnd. Left floating there, the plate couples about 45 fF of drawn wiring into the
+* summing node, and the first p1e after a wake moved the integrator's start by several mV.
+xk1e gate1b rstb core1e vdda vssa phases_nand2 wp=0.84 wn=0.84
 xk1 gate1b gate1db core1 vdda vssa phases_nand2 wp=0.84 wn=0.84
 
 * data
