@@ -60,6 +60,25 @@ those few nanoseconds.
 Status
 ------
 
-Not mended, and no remedy has been simulated. No row fails: the comparator is held clear
-through the first p1, and the start figures of the en_off_on bench are within their 5 mV
-bound at every corner and at the five crossings.
+Not mended. Three remedies were simulated afterwards in scratch copies of the op-amp, with
+the en_off_on bench of commit fae34c7 on the schematic. None is adopted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Remedy
+     - Result
+   * - In reset, gaten and gatep held at the replica nodes xn and xp instead of the rails,
+       floating pair biased
+     - kick 81 mV at tt, but y1 76 mV from vcm at the end of the first p1 at ss_cold
+   * - The same, with the floating pair cut in reset
+     - kick 310 to 574 mV, y1 8 mV from vcm at ss_cold
+   * - Output stage released about 10 ns after rst falls (rstb through two l = 4 inverters)
+     - kick unchanged (650 to 870 mV), start within 2.6 mV at tt, ss_cold and ff_hot
+
+Once the integrators were drawn, the first wake started 5.5 to 8 mV from vcm at every corner.
+The kick was not the cause (see the note on the sampling plate in reset). With that mended,
+the start figures of the en_off_on bench are within 2.6 mV at every corner (extracted), and
+the comparator is held clear through the first p1, so no row fails. The margin of a few
+nanoseconds between the summing-node switch opening and the output moving remains, and the
+kick still takes y1 to within about 0.1 V of a 1.62 V supply.
