@@ -184,3 +184,79 @@ failing cases. The runs named in the last column were made afterwards.
      - minor
      - None needed: a clamped stage holds its output at vcm, which fails the function rows.
      - Bench mod (function rows).
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit, with every block on transistors and every row met at the four corners
+on the schematic, was read as netlists and benches, and each case below was simulated once on a
+scratch copy of a bench. Each finding was repaired before the integrators were drawn, except
+where the last column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Op-amp 1 input noise from 92 Hz to 2 kHz was 9.0 uV at tt and 9.5 uV at ff_hot (.noise)
+       against a budget of 5 uV. Flicker noise of the NMOS mirror load and of the class-AB
+       sinks that feed the first-stage output made most of it.
+     - serious
+     - The mirror load, the sinks and the bias block are long-channel nfet_01v8_lvt, and the
+       input pair is wider. The band's noise is 3.0 to 3.6 uV over the corners, and settling
+       stays under 290 ns (design note on op-amp 1 flicker noise).
+     - Bench ota1_noise and the project's row noise_ota1 (at most 5 uV, every corner), which
+       also prints the three largest contributors.
+   * - C2
+     - The loop benches froze each integrator in p2 only. Integrator 1 in p1 (feedback factor
+       near 1, driving Cs2) and integrator 2 in p1 (loaded by the comparator) were never shown.
+     - minor
+     - Each loop bench runs both phases at the three output levels and reports the worst of
+       the six margins.
+     - pm_int1, pm_int2 (extracted, integ1 and integ2 configurations).
+   * - C3
+     - The loop benches were typed out by a script that is not in the project, three copied
+       blocks each, with a level of 0.8300000000000001.
+     - minor
+     - Hand-written, with one loop over the phases and the levels in the control section.
+     - Reading.
+   * - C4
+     - The phase generator was 353 flat lines written by a 218-line generator, harder to read
+       than the circuit.
+     - minor
+     - Hand-written as small local gates (inverter, NAND2, NAND3, NOR2, latch, output driver)
+       with the same devices and nets. The generator is gone.
+     - ``make phases-equal``: netgen matches the flattened netlists of both (286 devices, 106
+       nets, no property errors). The p1e input was changed on purpose afterwards (review of
+       the reset change, below).
+   * - C5
+     - The modulator's result depends on the integration settings (0.600 at a 5 ns step, 0.895
+       with gear, 0.9486 at reltol 1e-4), and the committed setting's error was not recorded.
+     - minor
+     - None needed in the circuit. At tt and ss_cold the committed 1 ns step is within 0.00024
+       (one weighting step) of a 0.25 ns step and of reltol 1e-4. The loss of the wake latches
+       at a 5 ns step happens inside one accepted time step at a clk rise, with nodes far
+       outside the rails, so it is numerical.
+     - Design note on simulation accuracy.
+   * - C6
+     - A modulator run costs 2 to 3 s of CPU per clock cycle, and the CI run heads past its
+       30-minute aim.
+     - minor
+     - The CPU of one modulator run and of the whole CI run are recorded.
+     - README, section Run time.
+   * - C7
+     - ota1_drive and sw_ron took the op-amp bias from ideal current sources.
+     - minor
+     - Every bench that needs ib takes it from the bias block.
+     - The benches.
+   * - C8
+     - The drive ratios divide by the whole op-amp 1 supply current, while the row names the
+       output stage's quiescent current.
+     - minor
+     - None in the circuit: the harder figure is kept. The README says which current divides.
+     - README, section Results.
