@@ -56,7 +56,11 @@ with sky130A. The run took 6029 s of CPU and 51 minutes on two cores, with ten m
 runs of 7 to 11 minutes each.
 
 Every row was met at every crossing. The modulator error at 1.35 V at fast_hot_low_supply,
-0.0099, is the largest and about half of the limit. It has not been looked into further.
+0.0099, is the largest, and it does not measure the circuit: in that run the wake latches of
+the phase generator were lost three times (rstb fell at 78, 115 and 152 us), a numerical
+effect of the 1 ns trapezoidal step described in the note on simulation accuracy. At
+slow_low_passives and 0.45 V they were lost once, at 16 us, before the weighted bits. The
+other eight modulator runs kept them.
 
 .. list-table::
    :header-rows: 1

@@ -90,5 +90,48 @@ high and its input rd_2 had not yet moved. The clock feedthrough
 that the 5 ns run did resolve lifts the latch outputs by 10 to 15 mV above vdda, against a
 trip point near half the supply.
 
-The bench therefore keeps its 1 ns maximum step, which resolves the 1 ns offset between ck
-and ck_d that the latches are built on.
+Latch loss at the committed step
+--------------------------------
+
+The 1 ns trapezoidal step does not hold the wake latches in every run either. A whole
+``signoff run signoff/abbdsm.toml -j 3`` on a clean clone of commit 4f06fcd (netlists of
+1a44535, schematic) missed function_tt at tt with v_in = 0.9 V: weighted mean 0.4284, error
+0.0716. In that run rstb fell at 21.0 us and then every 21 us, seven times. A 21.2 us rerun of
+the same deck with the latch nodes saved shows the same event as at 5 ns: run1 to run4 change
+state inside one accepted step of 0.79 ns, from 21002.8 ns to 21003.6 ns, in which ck rises
+from 1.04 V to 1.81 V, while en_b stays within 9 mV of ground and run5 keeps its state
+(done2_1 at -0.46 V, li_1 at 2.12 V).
+
+The same loss, once or a few times, was found in four more of the 26 modulator runs made at
+the committed setting for this record (14 in the CI run, 10 at the crossings and 2 for
+convergence). None of the convergence runs above had it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - rstb falls after the wake
+     - Error
+   * - CI, tt, 0.9 V
+     - 21.0 us and every 21 us after, 7 times
+     - 0.0716, function_tt missed
+   * - CI, tt, 0.45 V
+     - 74.0 us
+     - 0.0017
+   * - CI, ss_hot, 1.15 V
+     - 3.0 us, before the weighted bits
+     - 0.0019
+   * - crossings, fast_hot_low_supply, 1.35 V
+     - 78.0, 115.0 and 152.0 us
+     - 0.0099
+   * - crossings, slow_low_passives, 0.45 V
+     - 16.0 us, before the weighted bits
+     - 0.0000
+
+The 21.2 us deck at tt and 0.9 V kept all five latches through the same clk edge with method
+gear at 1 ns (57 s of CPU against 60 s for the trapezoidal method), with the trapezoidal
+method at 0.5 ns (106 s), and with reltol 1e-4 at 1 ns (91 s).
+
+The bench has not been changed here. Its figures hold only where the wake latches held, which
+can be read from its rstb column: a run in which rstb falls after the wake does not measure
+the circuit.
