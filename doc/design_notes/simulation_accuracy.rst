@@ -132,6 +132,16 @@ The 21.2 us deck at tt and 0.9 V kept all five latches through the same clk edge
 gear at 1 ns (57 s of CPU against 60 s for the trapezoidal method), with the trapezoidal
 method at 0.5 ns (106 s), and with reltol 1e-4 at 1 ns (91 s).
 
+Method gear at 1 ns is no remedy. The whole bench with gear at tt gave 0.76178 at 1.15 V
+(error 0.0118, 0.013 from the finer runs above, 453 s of CPU) and 0.52957 at 0.9 V (error
+0.0296, 422 s), and in the 0.9 V run rstb fell once more, at the clk fall at 55.5 us. A rerun
+of that deck with the same settings, stopped at 55.6 us with the latch nodes saved, kept every
+latch through that edge. The loss thus moves with the time points the solver happens to take,
+which supports a numerical cause, but no setting tried here has been shown to hold the
+latches in every run.
+
 The bench has not been changed here. Its figures hold only where the wake latches held, which
 can be read from its rstb column: a run in which rstb falls after the wake does not measure
-the circuit.
+the circuit. The phase generator has changed since commit 1a44535, and a run of the later
+netlists (commit de4d591, schematic) at tt and 0.9 V also lost the latches once, at 8.0 us,
+before the weighted bits (error 0.0012).
