@@ -57,7 +57,7 @@ phases-equal: tools
 
 # the shortest bench of each block and the modulator at 0.45 and 1.35 V, at the five crossings;
 # outside ci, four simulations at a time, every figure printed and kept in build/crossings.log
-crossings: tools
+crossings: tools layout
 	@mkdir -p build
 	@status=0; $(SIGNOFF) sim crossings/abbdsm_crossings.toml int1_loop int2_loop int1_settle sw_ron \
 		ota1_drive ota1_noise en_off_on mod -j $(JOBS) > build/crossings.log 2>&1 || status=$$?; \

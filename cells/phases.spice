@@ -136,7 +136,11 @@ xld4 lead_3 gate1db vdda vssa phases_inv
 * second input, so p1e stays high through reset and holds the far plate of every sampling
 * capacitor at vgnd. Left floating there, the plate couples about 45 fF of drawn wiring into the
 * summing node, and the first p1e after a wake moved the integrator's start by several mV.
-xk1e gate1b rstb core1e vdda vssa phases_nand2 wp=0.84 wn=0.84
+* rstb comes about 1 ns late (l=1), so that gate1b has fallen before it rises and p1e does not
+* dip at the end of reset.
+xpe1 rstb rstb_1 vdda vssa phases_inv wp=0.42 wn=0.42 l=1
+xpe2 rstb_1 rstb_d vdda vssa phases_inv wp=0.42 wn=0.42 l=1
+xk1e gate1b rstb_d core1e vdda vssa phases_nand2 wp=0.84 wn=0.84
 xk1 gate1b gate1db core1 vdda vssa phases_nand2 wp=0.84 wn=0.84
 
 * data
@@ -195,6 +199,8 @@ cwlead_1 lead_1 vssa 1f
 cwlead_2 lead_2 vssa 1f
 cwlead_3 lead_3 vssa 1f
 cwgate1db gate1db vssa 1f
+cwrstb_1 rstb_1 vssa 1f
+cwrstb_d rstb_d vssa 1f
 cwd_b d_b vssa 1f
 cwd_buf d_buf vssa 1f
 cwcore1e core1e vssa 2f

@@ -394,3 +394,68 @@ line, wrapped.
    mod fast_high_passives v_in=1.35:
        bs_before_en=6.0358e-08, y1_peak=1.5907, y1_low=0.45346, y2_peak=1.7717, y2_low=0.77046,
        ivdda=-0.00010095, ivdda_ua=100.95, bits=160, vin_v=1.35, mean=0.95, err=0
+
+Wake bench at a 0.2 ns step, drawn integrators
+----------------------------------------------
+
+After the integrators were drawn, p1e was held high through reset (design note on the sampling
+plate in reset) and the wake bench moved to a 0.2 ns maximum step, since at 1 ns the wake
+latches were lost at fast_hot_low_supply (design review, finding V2). The wake bench alone was
+then run again at the five crossings, with integ1 and integ2 extracted, by ``signoff sim
+crossings/abbdsm_crossings.toml en_off_on -j 3`` on the phase generator, wake bench and drawn
+cells of the commit that adds this section. Every wake row was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - fast_cold
+     - fast_hot_low_supply
+     - slow_cold_high_supply
+     - slow_low_passives
+     - fast_high_passives
+   * - wake1_p1_periods
+     - 1.0 to 2.03
+     - 1.1013
+     - 1.1023
+     - 1.1019
+     - 1.1035
+     - 1.1013
+   * - wake2_p1_periods
+     - 1.0 to 2.03
+     - 1.7013
+     - 1.7023
+     - 1.7019
+     - 1.7035
+     - 1.7013
+   * - y1_start_mv
+     - at most 5
+     - 0.81
+     - 3.64
+     - 1.39
+     - 1.52
+     - 0.91
+   * - y2_start_mv
+     - at most 5
+     - 1.47
+     - 2.10
+     - 1.12
+     - 1.49
+     - 1.06
+   * - y1_kick_mv
+     - none
+     - 531
+     - 521
+     - 585
+     - 579
+     - 546
+   * - bs_en_low_v
+     - at most 0.1
+     - 0
+     - 0.001
+     - 0.0001
+     - 0.0007
+     - 0
+
+The other benches were not run again at the crossings after the integrators were drawn.

@@ -260,3 +260,55 @@ where the last column says otherwise.
      - minor
      - None in the circuit: the harder figure is kept. The README says which current divides.
      - README, section Results.
+
+Review of the reset change
+--------------------------
+
+Holding p1e high through reset changed the wake sequence after the plan's review, so one
+reviewer who had no part in it got only the requirements and the changed plan and hunted
+faults with concrete failing cases, in about 25 scratch runs of the wake bench (en_off_on and
+longer variants with en pulses of 10 ns to 10 us in every phase of clk) at the four corners and
+at the crossing fast_hot_low_supply. The modulator bench, the other crossings, a supply ramp
+and mismatch were not run in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W9
+     - With the drawn integrators, the first wake after a long en low started y1 and y2 5.5 to
+       8.1 mV from vcm at every corner. The far plate of each sampling capacitor floated in
+       reset and couples 44.5 fF to the summing node in integ1.
+     - serious
+     - p1e is held high through reset, so every plate sits at vgnd (design note on the
+       sampling plate in reset).
+     - en_off_on rows wake_y1_start and wake_y2_start (at most 5 mV, every corner, extracted).
+   * - V1
+     - At the end of reset rstb rose up to 0.74 ns before gate1b fell (fast_hot_low_supply,
+       schematic integrators, 0.2 ns step), so p1e dipped to 0 V for 0.7 ns while p1 rose and
+       the plate moved between 0.36 and 0.70 V. No figure moved.
+     - minor
+     - rstb reaches the p1e NAND through two l = 1 inverters, about 1 ns later, so gate1b
+       falls first.
+     - en_off_on at the crossings, recorded in the crossings record.
+   * - V2
+     - At a 1 ns maximum step the wake latches lost their state at fast_hot_low_supply: a wake
+       slipped by one period (2.10 periods against the row's 2.03), or never released within
+       the run. At 0.5 and 0.2 ns every wake was on time. At 0.2 ns and on the schematic y1
+       started 6.3 mV from vcm at that crossing, before and after the change.
+     - serious
+     - en_off_on runs at a 0.2 ns maximum step. The start figure at that crossing is recorded
+       with the drawn integrators in the crossings record. The modulator bench stays at 1 ns,
+       which its convergence runs support at tt and ss_cold only.
+     - en_off_on rows (every corner); the crossings record.
+
+Found sound in the same review: no overlap of p1e with p2 when en falls in p2 (p2 is down 0.6
+to 1.6 ns before p1e rises), no DAC select pulse when en falls in a gap, the plates at vgnd
+through reset at every corner and from power-up with en low, the first bit 0 after every wake,
+and every en pulse from 20 ns to 300 ns restarting the whole wake at the second clk rise, apart
+from the late wake of V2.

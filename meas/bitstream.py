@@ -28,6 +28,11 @@ def read_bits(path, vdd, release="v(xdut.rstb)"):
     released = crossings(time, reset, vdd / 2, rising=True)
     if not released:
         raise MeasureError(f"{release} never rises, so the modulator never left its reset")
+    returned = crossings(time, reset, vdd / 2, rising=False)
+    returned = [when for when in returned if when > released[0]]
+    if returned:
+        raise MeasureError(f"{release} falls again at {returned[0] * 1e6:.3f} us, so the wake sequence was lost "
+                           "and the run does not measure the modulator")
     edges = [edge for edge in crossings(time, clock, vdd / 2, rising=False) if edge > released[0]]
     bits = []
     for edge in edges:

@@ -12,7 +12,7 @@ RELEASE = 1.0e-6
 COLUMNS = ["v(clk)", "v(bs)", "v(vin_s)", "v(xdut.rstb)"]
 
 
-def stream_table(path, bits, high_window=(0.3, 0.9), vin=0.9, release=RELEASE):
+def stream_table(path, bits, high_window=(0.3, 0.9), vin=0.9, release=RELEASE, relapse=None):
     """bs high over a window of each period when that cycle's bit is 1; the reset is released at 1 us,
     so bit n is read at the falling edge n + 0.5 us, and bs is high before the release to show that
     those edges are not counted."""
@@ -22,7 +22,8 @@ def stream_table(path, bits, high_window=(0.3, 0.9), vin=0.9, release=RELEASE):
         share = time % 1e-6 / 1e-6
         bit = bits[cycle - 1] if 1 <= cycle <= len(bits) else 1
         level = VDD if bit and high_window[0] <= share < high_window[1] else 0.0
-        rows.append((time, clock(time), level, vin, VDD if time >= release else 0.0))
+        held = time < release or (relapse is not None and relapse <= time < relapse + 1e-6)
+        rows.append((time, clock(time), level, vin, 0.0 if held else VDD))
     write_table(path, COLUMNS, rows)
 
 
@@ -102,6 +103,11 @@ class ReadBits(unittest.TestCase):
 
     def test_reset_never_released_fails(self):
         stream_table(self.path, [1] * 160, release=1.0)
+        with self.assertRaises(MeasureError):
+            bitstream.read_bits(self.path, VDD)
+
+    def test_reset_returning_after_the_release_fails(self):
+        stream_table(self.path, [1] * 160, relapse=80.2e-6)
         with self.assertRaises(MeasureError):
             bitstream.read_bits(self.path, VDD)
 
