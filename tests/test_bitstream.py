@@ -1,11 +1,10 @@
 import os
-import tempfile
 import unittest
 import unittest.mock
 
 from meas import bitstream
 from meas.table import MeasureError
-from tests.waveforms import bit_times, clock, write_table
+from tests.waveforms import ScratchFile, bit_times, clock, write_table
 
 VDD = 1.8
 RELEASE = 1.0e-6
@@ -53,13 +52,8 @@ class WeightedMean(unittest.TestCase):
         self.assertEqual(sum(weights), 4160)
 
 
-class ReadBits(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.path = os.path.join(self.folder.name, "bits.txt")
-
-    def tearDown(self):
-        self.folder.cleanup()
+class ReadBits(ScratchFile):
+    name = "bits.txt"
 
     def test_quarter_density_at_falling_edges(self):
         bits = [int(index % 4 == 0) for index in range(160)]

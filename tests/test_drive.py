@@ -1,9 +1,9 @@
 import os
-import tempfile
 import unittest
 
 from meas import drive
 from meas.table import MeasureError
+from tests.waveforms import ScratchFile
 
 
 class Ratios(unittest.TestCase):
@@ -27,17 +27,8 @@ class Ratios(unittest.TestCase):
             drive.drive_ratios(0.0, 1000.0, -250.0)
 
 
-class Log(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.path = os.path.join(self.folder.name, "run.log")
-
-    def tearDown(self):
-        self.folder.cleanup()
-
-    def write(self, text):
-        with open(self.path, "w") as handle:
-            handle.write(text)
+class Log(ScratchFile):
+    name = "run.log"
 
     def test_values_read_from_log(self):
         self.write("out_rest_v = 0.9\niq_ua = 50\niout_up_ua = 1000\niout_down_ua = -500\n")

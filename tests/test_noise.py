@@ -1,11 +1,11 @@
 import contextlib
 import io
 import os
-import tempfile
 import unittest
 
 from meas import noise
 from meas.table import MeasureError
+from tests.waveforms import ScratchFile
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "noise_summary.txt")
 
@@ -42,17 +42,8 @@ class Contributors(unittest.TestCase):
         self.assertIn("noise_top2_uv = 3.0000", output.getvalue())
 
 
-class BadInput(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.path = os.path.join(self.folder.name, "summary.txt")
-
-    def tearDown(self):
-        self.folder.cleanup()
-
-    def write(self, text):
-        with open(self.path, "w") as handle:
-            handle.write(text)
+class BadInput(ScratchFile):
+    name = "summary.txt"
 
     def test_missing_file_fails(self):
         with self.assertRaises(MeasureError):

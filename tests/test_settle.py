@@ -1,12 +1,11 @@
 import math
 import os
-import tempfile
 import unittest
 import unittest.mock
 
 from meas import settle
 from meas.table import MeasureError
-from tests.waveforms import exponential, write_table
+from tests.waveforms import ScratchFile, exponential, write_table
 
 VDD = 1.8
 P2 = 1.52e-6
@@ -58,13 +57,8 @@ class SettlingTime(unittest.TestCase):
             settle.settling_time(time, [0.0] * len(time), [0.9] * len(time), VDD, rising=True)
 
 
-class Worst(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.path = os.path.join(self.folder.name, "settle.txt")
-
-    def tearDown(self):
-        self.folder.cleanup()
+class Worst(ScratchFile):
+    name = "settle.txt"
 
     def run_with(self, tau_rise, tau_fall):
         rows = [(t, phase(t), exponential(t, P2, 0.9, 1.15, tau_rise), phase(t), exponential(t, P2, 0.9, 0.65, tau_fall))

@@ -2,12 +2,11 @@ import contextlib
 import io
 import math
 import os
-import tempfile
 import unittest
 
 from meas import wake
 from meas.table import MeasureError
-from tests.waveforms import clock, write_table
+from tests.waveforms import ScratchFile, clock, write_table
 
 VDD = 1.8
 VCM = 0.9
@@ -57,13 +56,8 @@ class Sequence:
                    output(time, self.releases, self.y2_offsets, kick=0.5)]
 
 
-class Figures(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.path = os.path.join(self.folder.name, "en_off_on.txt")
-
-    def tearDown(self):
-        self.folder.cleanup()
+class Figures(ScratchFile):
+    name = "en_off_on.txt"
 
     def run_main(self, sequence):
         write_table(self.path, wake.COLUMNS, sequence.rows())

@@ -1,4 +1,7 @@
 import math
+import os
+import tempfile
+import unittest
 
 
 def write_table(path, names, rows):
@@ -28,3 +31,20 @@ def exponential(time, start, initial, final, tau):
     if time < start:
         return initial
     return final + (initial - final) * math.exp(-(time - start) / tau)
+
+
+class ScratchFile(unittest.TestCase):
+    """A test case with one file path in a folder of its own, removed afterwards."""
+
+    name = "table.txt"
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, self.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, text):
+        with open(self.path, "w") as handle:
+            handle.write(text)
