@@ -1,5 +1,4 @@
 import math
-import os
 import unittest
 import unittest.mock
 

@@ -1,7 +1,6 @@
 import contextlib
 import io
 import math
-import os
 import unittest
 
 from meas import wake
