@@ -151,7 +151,7 @@ Fix
 
 The modulator bench now runs at reltol 1e-4 with the 1 ns maximum step, and its measurement
 fails a run whose rstb falls again after the wake, so a lost wake can no longer pass as a
-figure. Five runs were made at that setting on the netlists of commit 19ae13a (integrators
+figure. Four runs were made at that setting on the netlists of commit 19ae13a (integrators
 extracted), each a scratch copy of the bench, and none lost the latches.
 
 .. list-table::
@@ -183,6 +183,6 @@ extracted), each a scratch copy of the bench, and none lost the latches.
      - 0.0050
      - 809 s
 
-The setting costs about 1.6 times the CPU of the default on the extracted netlists. Five runs
+The setting costs about 1.6 times the CPU of the default on the extracted netlists. Four runs
 show no loss, which is evidence and not a proof. The wake bench runs at a 0.2 ns maximum step
 for the same reason (design review, finding V2).
