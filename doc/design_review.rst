@@ -312,3 +312,26 @@ to 1.6 ns before p1e rises), no DAC select pulse when en falls in a gap, the pla
 through reset at every corner and from power-up with en low, the first bit 0 after every wake,
 and every en pulse from 20 ns to 300 ns restarting the whole wake at the second clk rise, apart
 from the late wake of V2.
+
+Open after this work
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - When the integrators leave reset, both op-amp outputs kick up by 0.45 to 0.9 V within
+       about 10 ns and settle within the first p1. At 1.62 V y1 reaches about 1.55 V. The charge
+       on Ci1 and Ci2 survives because the summing-node reset switch opens a few nanoseconds
+       before the output moves.
+     - serious
+     - Not mended. Three remedies were simulated and none kept both the kick and the start
+       error small (design note on the release kick). No row fails.
+     - en_off_on prints the kick (y1_kick_mv, y2_kick_mv) at every corner with no row; the start
+       rows wake_y1_start and wake_y2_start would see lost charge.

@@ -8,7 +8,9 @@ single-ended input of 0.4 to 1.4 V and gives a 1-bit stream of density (vin - 0.
 Two non-inverting integrators sample against 0.9 V onto a 0.5 V virtual ground. Each op-amp is
 a two-stage Miller amplifier whose PMOS input pair drives a class-AB common-source output. A
 floating control pair, biased by diode-connected replica stacks through translinear loops, sets
-both output gates, so the output can source and sink many times its quiescent current.
+both output gates, so the output can source and sink many times its quiescent current. The
+mirror load, the class-AB sinks and the bias mirrors are long-channel lvt devices, sized so that
+op-amp 1's flicker noise stays under 5 uV in the band.
 
 ## Block diagram
 
@@ -33,28 +35,50 @@ with `vdac` = 1.4 V when d = 1 and 0.4 V otherwise.
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, in
-the `.ci/run` of commit 3abb999 on a clean clone, before the integrators were drawn
-(ngspice 45, sky130A). The worst corner of the four is given.
+The figures below come from the `.ci/run` of commit 3456262 on a clean clone with an empty HOME
+(ngspice 45, sky130A). integ1 and integ2 are simulated from their drawn layouts, extracted with
+capacitance only. The comparator, the phase generator and the bias block are not drawn yet and
+are simulated from their netlists, with junction areas and estimated wire loads. The offset row
+is simulated on the schematic, as the specification asks. Each figure is the worst of the four
+corners.
 
-| row | specification | figure | worst at |
-|---|---|---|---|
-| pm_int1, integrator 1 loop phase margin | at least 55 deg | 84.6 deg | ff_hot |
-| pm_int2, integrator 2 loop phase margin | at least 55 deg | 82.8 deg | ff_hot |
-| settle_int1, 0.1 % settling of a 0.25 V step | at most 450 ns | 186 ns | ss_hot |
-| peak_source, sourced peak over quiescent | at least 5 | 31.5 | ss_hot |
-| peak_sink, sunk peak over quiescent | at least 5 | 7.6 | ff_hot |
-| offset_sigma, op-amp 1, 40 samples at tt | at most 2 mV | 1.59 mV | tt |
-| dc_115, weighted mean at 1.15 V | 0.73 to 0.77 | 0.7488 to 0.7490 | ss_hot |
-| function_tt, error of the weighted mean, 5 inputs | at most 0.02 | 0.0017 | tt, 0.45 V |
-| function_corners, error, 3 inputs | at most 0.02 | 0.0046 | ff_hot, 1.35 V |
-| current, analog supply at tt | at most 250 uA | 96.6 uA | tt, 0.45 V |
-| stack_headroom, class-AB PMOS stack sink Vds (own row) | at least 100 mV | 474 mV | ss_cold |
-| switch_tau, (Ron + 1 kohm) x Cs1 (own row) | at most 40 ns | 10.2 ns | ss_cold |
-| offset_sigma_stretch | at most 1.2 mV | 1.59 mV, missed | tt |
+| row | specification | figure | worst at | view |
+|---|---|---|---|---|
+| pm_int1, integrator 1 loop phase margin, p1 and p2 | at least 55 deg | 70.7 deg | ff_hot | extracted |
+| pm_int2, integrator 2 loop phase margin, p1 and p2 | at least 55 deg | 67.2 deg | ss_hot | extracted |
+| settle_int1, 0.1 % settling of a 0.25 V step | at most 450 ns | 289 ns | ss_hot | extracted |
+| peak_source, sourced peak over quiescent | at least 5 | 30.1 | ss_hot | extracted |
+| peak_sink, sunk peak over quiescent | at least 5 | 6.89 | ff_hot | extracted |
+| offset_sigma, op-amp 1, 40 samples at tt | at most 2 mV | 1.25 mV | tt | schematic |
+| dc_115, weighted mean at 1.15 V | 0.73 to 0.77 | 0.7445 to 0.7488 | ff_hot | extracted |
+| function_tt, error of the weighted mean, 5 inputs | at most 0.02 | 0.0022 | tt, 1.15 V | extracted |
+| function_corners, error, 3 inputs | at most 0.02 | 0.0055 | ff_hot, 1.15 V | extracted |
+| current, analog supply at tt | at most 250 uA | 97.2 uA | tt, 0.45 V | extracted |
+| stack_headroom, class-AB PMOS stack sink Vds (own row) | at least 100 mV | 471 mV | ss_cold | extracted |
+| switch_tau, (Ron + 1 kohm) x Cs1 (own row) | at most 40 ns | 11.3 ns | ss_cold | extracted |
+| noise_ota1, op-amp 1 input noise, 92 Hz to 2 kHz (own row) | at most 5 uV | 3.61 uV | ff_hot | extracted |
+| wake1_first_p1, en rising to the first p1 (own row) | 1.0 to 2.03 periods | 1.1016 to 1.1035 | ss_hot | extracted |
+| wake2_first_p1, the same after a short en low pulse (own row) | 1.0 to 2.03 periods | 1.7016 to 1.7035 | ss_hot | extracted |
+| wake_y1_start, y1 from vcm after the first p1 (own row) | at most 5 mV | 1.54 mV | ss_hot | extracted |
+| wake_y2_start, y2 from vcm after the first p1 (own row) | at most 5 mV | 0.95 mV | ff_hot | extracted |
+| bs_en_low, bitstream while en is low (own row) | at most 0.1 V | 0.0007 V | ss_cold | extracted |
+| offset_sigma_stretch | at most 1.2 mV | 1.25 mV, missed | tt | schematic |
+
+The drive ratios divide the peak output current by the whole supply current of op-amp 1 at
+rest (59 uA at tt), not by the output stage's quiescent current alone (about 24 uA), so they
+are the harder figures. The noise figure is a .noise estimate of op-amp 1 with integrator 1
+frozen in p2, since ngspice has no periodic noise analysis and its devices are silent in
+transient. The planted faults are caught: a wake latch clocked like its neighbour moves the
+first p1 to 0.10 periods after en at every corner, and a metal3 track set too close to the MIM
+units fails Magic's DRC.
+
+The shortest bench of each block and the modulator at 0.45 and 1.35 V were also run at the
+five crossings of process, supply, temperature and passives, outside CI, with every row met
+(`make crossings`, recorded in doc/crossings.rst).
 
 Not built yet, and listed in `signoff/pending`: the model and its SNDR and agreement rows, the
-decimator and its rows, and three of the four planted faults.
+decimator and its rows, the top-level schematic, and the planted faults of the model and the
+logic.
 
 ## Layout
 
@@ -68,48 +92,42 @@ about the array centre. The switches stand under the array between two channels 
 trunks, the signal trunks above them and the clock trunks below them, so the summing node runs
 beside no clock line. Every port is a labelled trunk end on the right edge.
 
+The op-amp (73.5 x 94.7 um) stands in device rows with metal2 wiring channels between them. Its
+input pair is two rows in ABBA order with a dummy finger at each end, common-centroid across the
+rows, in an n-well tied to the tail. The mirror load is one ABBA row, and the nbias diode sits
+between its two sinks. The floating PMOS and the PMOS replica each have a well of their own tied
+to their source. The Miller MIM capacitor sits beside the input pair.
+
 | cell | capacitor array | size | area |
 |---|---|---|---|
 | integ1 | 4 Cs1 and 16 Ci1 units of 11.03 um, 5 x 4 inside a ring of 22 dummies | 201.1 x 131.5 um | 26,443 um2 |
 | integ2 | 2 Cs2, 1 Cd2, 8 Ci2 and 1 dummy unit of 7.76 um, 4 x 3 inside a ring of 18 dummies | 166.6 x 132.6 um | 22,089 um2 |
 
-Both cells have no DRC error in Magic's full rules nor in the kit's KLayout deck, and match
-their schematics in LVS. Their wire-estimate capacitors are gone from `cells/integ1.spice` and
-`cells/integ2.spice`, since the extracted capacitance takes their place.
-`klayout -zz -r layout/plot_integ.py`, run after `make layout`, draws
+The areas are the lvs figures of the `.ci/run` of commit 3456262, where both cells have no DRC
+error in Magic's full rules nor in the kit's KLayout deck and match their schematics in LVS.
+Their extracted wiring adds 1,604 fF (integ1) and 1,265 fF (integ2). The wire-estimate capacitors
+are gone from the schematics of ota, integ1 and integ2, since the extracted capacitance takes
+their place. `klayout -zz -r layout/plot_integ.py`, run after `make layout`, draws
 `doc/integ1_layout.png` and `doc/integ2_layout.png` from the GDS that Magic writes.
-
-Extracted (capacitance only), worst of the four corners:
-
-| row | specification | figure | worst at |
-|---|---|---|---|
-| pm_int1, integrator 1 loop phase margin | at least 55 deg | 70.7 deg | tt |
-| pm_int2, integrator 2 loop phase margin | at least 55 deg | 69.3 deg | ss_hot |
-| settle_int1, 0.1 % settling of a 0.25 V step | at most 450 ns | 289 ns | ss_hot |
-| peak_source, sourced peak over quiescent | at least 5 | 29.8 | ss_hot |
-| peak_sink, sunk peak over quiescent | at least 5 | 6.9 | ff_hot |
-| stack_headroom (own row) | at least 100 mV | 471 mV | ss_cold |
-| switch_tau (own row) | at most 40 ns | 11.3 ns | ss_cold |
-| noise_ota1, .noise estimate (own row) | at most 5 uV | 3.6 uV | ff_hot |
-
-The phase margins come from `signoff run` on `signoff/integ1.toml` and `signoff/integ2.toml`.
-The other rows come from `signoff sim signoff/abbdsm.toml BENCH --corner C`, one corner at a time,
-with the bias block and the phase generator on their schematics. The integ1 loop bench loads
-integ1 with the extracted integ2, which `signoff/integ1.toml` lists for that reason.
 
 ## Getting started
 
 The project needs these tools on the machine: `signoff`, the project's sign-off command (its
 last line is the verdict, and only SIGNOFF PASS is signed off), ngspice, Python 3 and the
-sky130A kit under `$PDK_ROOT`. `scripts/tools.sh` installs what Debian can give and stops if
-signoff or the kit is missing. Two commands do the rest:
+sky130A kit under `$PDK_ROOT`, and Magic, netgen and KLayout for the layouts. `scripts/tools.sh`
+installs what Debian can give and stops if signoff, a layout tool or the kit is missing. Two
+commands do the rest:
 
 ```
 make mod VIN=1.15     # the modulator on transistors at tt for one DC input; prints mean and err
 make test             # unit tests, the layouts, signoff run on every configuration, signoff/pending
 ```
 
-`make bench BENCH=int1_loop CORNER=ss_cold` runs one bench at one corner while designing.
+`make bench BENCH=int1_loop CORNER=ss_cold` runs one bench at one corner while designing, and
+`make layout` builds the drawn cells alone. `make crossings` runs the shortest bench of each
+block and the modulator at the five crossings (about 100 minutes of CPU, outside CI), and
+`make phases-equal` shows with netgen that the hand-written phase generator has the devices,
+nets and sizes of the generated netlist it replaced.
 CI runs `.ci/run`, which calls `make test`. SIGNOFF FAIL fails it, and SIGNOFF OPEN passes it
 while every failure stands in `signoff/pending`.
 
@@ -128,7 +146,8 @@ while every failure stands in `signoff/pending`.
 | bs | output | bitstream, read at the falling edge of clk |
 
 After en rises, the integrators stay in reset until the second rising edge of clk, so that the
-op-amps wake with their summing nodes held at vgnd. The first p1 starts at that edge. The
+op-amps wake with their summing nodes held at vgnd. The first p1 starts at that edge. Through
+reset, p1e stays high, so the far plate of every sampling capacitor is held at vgnd as well. The
 comparator stays clear through that first p1, so the first bit after en is always 0. en low,
 however short, clears the whole wake sequence. Hold en low until vdda is within 1.62 to
 1.98 V: the wake latches are not defined while the supply ramps.
@@ -139,16 +158,26 @@ however short, clears the whole wake sequence. Hold en low until vdda is within 
 |---|---|
 | cells/ | one block a file: ota, integ1, integ2, cmp, phases, bias and the top level abbdsm |
 | layout/ | Magic Tcl scripts of the drawn cells, and their plot scripts |
+| crossings/ | the configuration of the five crossings, run by `make crossings` |
+| scripts/ | the tool check, and the netlist flattener behind `make phases-equal` |
 | benches/ | ngspice decks, one a bench |
-| meas/ | measurement code run after the decks: weighted mean, drive ratio, settling time |
+| meas/ | measurement code run after the decks: weighted mean, drive ratio, settling time, noise contributors, wake figures |
 | tests/ | unit tests of meas/, with their inputs in tests/cases/ |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | the design review and the design notes |
+| doc/ | the design review, the design notes, the crossings record and the layout plots |
 
 
 ## Run time
 
-The modulator bench runs with a 1 ns maximum time step (see the design note on the phase
-generator and the time step). One modulator run (162 us at one DC input) took 326 s of CPU at
-tt, v_in = 1.35 V. The whole `.ci/run` on a clean clone with an empty HOME took 13 min 2 s on
-8 cores (88 min of CPU), and it holds 14 modulator runs.
+The modulator bench runs with a 1 ns maximum time step at reltol 1e-4, since at the default
+reltol the wake latches were lost in some runs (see the design note on simulation accuracy).
+One modulator run (162 us at one DC input, integrators extracted) took 855 s of CPU at tt,
+v_in = 1.15 V, in a scratch copy of the bench with these settings. The wake bench runs at a
+0.2 ns step and took about 100 s.
+
+The whole `.ci/run` of commit 3456262 on a clean clone with an empty HOME took 29 min 26 s on
+8 cores. Almost all of it is the modulator configuration, whose rows took 1628 s: 14 modulator
+runs of about 800 to 860 s of CPU each (the figure of the scratch runs at these settings), which
+signoff runs side by side, with the wake, loop, settling, drive, noise and offset benches
+beside them. Its planted fault took 102 s. The layouts, both integrator configurations and the
+unit tests took the rest, well under two minutes.
