@@ -50,8 +50,9 @@ fixed in the plan before the circuits were drawn. No limit was eased.
      - While en is low each summing node is tied to vgnd and each output to vcm with the
        op-amps off, so both outputs start at 0.9 V. The comparator latch is cleared, so bs is
        low.
-     - Bench mod starts from en low, prints bs before en rises and the peak and low of y1 and
-       y2. An en off-on run is not built yet.
+     - Bench mod starts from en low and prints bs before en rises. Bench en_off_on wakes the
+       modulator twice at every corner, with rows on the wake time, the start of y1 and y2,
+       and bs while en is low.
    * - R5
      - Normal-Vt transmission gates at 1.62 V, ss, -40 C barely conduct near 0.9 V (estimated
        58 kohm, up to 540 kohm at the top of the threshold spread). A constant settling error
@@ -76,8 +77,9 @@ fixed in the plan before the circuits were drawn. No limit was eased.
      - serious
      - The crossings include ss with low passives and ff with high passives. If the phase
        margin falls under 55 degrees there, Rz tracks 1/gm2 and the case becomes a row.
-     - Not run yet: the crossing runs of int1_loop, int2_loop and int1_settle are listed in
-       signoff/pending.
+     - The crossings record: int1_loop, int2_loop and int1_settle at the five crossings
+       (schematic), lowest margins 66.6 and 64.3 degrees at slow_low_passives, so Rz needs no
+       tracking.
    * - R8
      - At ss_hot the integrator 1 loop crossed unity near 3.9 MHz, so 0.1 % settling took about
        425 ns against 450 ns.
@@ -134,17 +136,17 @@ failing cases. The runs named in the last column were made afterwards.
        op-amps still waking.
      - serious
      - en low clears all five wake latches at once through one NMOS each.
-     - Scratch runs at the four corners (design note on the en pulse). The en off-on bench is
-       not built; it is listed in signoff/pending.
+     - Bench en_off_on: an en low pulse of 0.2 us while clk is high, rows wake2_first_p1 and
+       the start rows at every corner.
    * - W2
      - Op-amp 2 wakes from the bias cut in up to 643 ns (ss_cold, read from modulator runs
        made before the bench's time step was cut to 1 ns, not measured again since), against
        a wake window of one period, 1.0 us, from the first clk rise after en.
      - serious
      - The second clk rise stays the first p1, which leaves at least 1.0 us and up to 1.5 us.
-     - Not covered by a row. The mod bench weighs bits 33 to 160 only, so a late wake would
-       not move its figures. The wake time against the window is to be measured in the en
-       off-on bench, listed in signoff/pending.
+     - Bench en_off_on: both outputs within 5 mV of vcm at the end of the first p1 (rows
+       wake_y1_start and wake_y2_start), with en rising 0.1 us before a clk rise, the shortest
+       window the bench holds.
    * - W3
      - At the end of reset y2 sits at vcm, so the first decision is the sign of the release
        glitch and depends on the corner.
@@ -153,7 +155,7 @@ failing cases. The runs named in the last column were made afterwards.
        integrator 2 by a half to keep y2 off vcm was not adopted.
      - Scratch runs at the four corners showed cmp_rstb rising in the first p2 (design note
        on the en pulse). No row reads the first bit: the weighted mean starts at bit 33. The
-       y2 swing at the corners is in the crossings, listed in signoff/pending.
+       wake bench ran at the five crossings (crossings record).
    * - W4
      - The data input d is unknown while the comparator is clear.
      - minor
@@ -165,8 +167,8 @@ failing cases. The runs named in the last column were made afterwards.
        at fast and cold.
      - minor
      - The third latch's input comes through two L = 1 um inverters, about 1 ns.
-     - Scratch runs of the en pulse at tt, ss_cold, ss_hot and ff_hot (design note on the en
-       pulse); the fast-cold crossing is listed in signoff/pending.
+     - Bench en_off_on at the four corners, and at the five crossings with fast_cold among
+       them (crossings record).
    * - W6
      - 0.1 % settling at ss_hot uses 186 ns of 450 ns; with op-amp gain short of its budget
        the static error is larger than planned.
