@@ -240,10 +240,11 @@ where the last column says otherwise.
      - The modulator's result depends on the integration settings (0.600 at a 5 ns step, 0.895
        with gear, 0.9486 at reltol 1e-4), and the committed setting's error was not recorded.
      - minor
-     - None needed in the circuit. At tt and ss_cold the committed 1 ns step is within 0.00024
-       (one weighting step) of a 0.25 ns step and of reltol 1e-4. The loss of the wake latches
-       at a 5 ns step happens inside one accepted time step at a clk rise, with nodes far
-       outside the rails, so it is numerical.
+     - None in the circuit. At tt and ss_cold the 1 ns step at the default reltol is within
+       0.00024 (one weighting step) of a 0.25 ns step and of reltol 1e-4. The wake latches are
+       lost inside one accepted time step at a clk rise, with nodes far outside the rails, at
+       a 5 ns step and in 5 of 26 runs at 1 ns, so the bench now runs at reltol 1e-4 and its
+       measurement fails a run whose reset returns.
      - Design note on simulation accuracy.
    * - C6
      - A modulator run costs 2 to 3 s of CPU per clock cycle, and the CI run heads past its
@@ -297,7 +298,9 @@ and mismatch were not run in that review.
      - minor
      - rstb reaches the p1e NAND through two l = 1 inverters, about 1 ns later, so gate1b
        falls first.
-     - en_off_on at the crossings, recorded in the crossings record.
+     - A scratch run of en_off_on at fast_hot_low_supply with p1e saved, after the fix: p1e
+       stays above 1.617 V within 20 ns of both releases, schematic and extracted. No row
+       reads p1e.
    * - V2
      - At a 1 ns maximum step the wake latches lost their state at fast_hot_low_supply: a wake
        slipped by one period (2.10 periods against the row's 2.03), or never released within

@@ -73,7 +73,8 @@ the en_off_on bench of commit fae34c7 on the schematic. None is adopted.
      - kick 81 mV at tt, but y1 76 mV from vcm at the end of the first p1 at ss_cold
    * - The same, with the floating pair cut in reset
      - kick 310 to 574 mV, y1 8 mV from vcm at ss_cold
-   * - Output stage released about 10 ns after rst falls (rstb through two l = 4 inverters)
+   * - Output stage released later than rst falls, with rstb through two l = 4 inverters (the
+       delay was not measured)
      - kick unchanged (650 to 870 mV), start within 2.6 mV at tt, ss_cold and ff_hot
 
 Once the integrators were drawn, the first wake started 5.5 to 8 mV from vcm at every corner.

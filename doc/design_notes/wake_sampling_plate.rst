@@ -14,8 +14,8 @@ operating point leaves a floating node. The first p1e then snaps it to vgnd and 
 summing node's charge by its step times 44.5 fF. A scratch run with inner nets saved showed
 y1 settling 6.1 mV from where the charge on Ci1 put it at the start, about 24 fC. Before the
 layout the plate had only its wire estimate to ground, so the schematic did not show it. A
-release of the op-amp output 10 ns later (rstb through two inverters) left the figure
-unchanged.
+later release of the op-amp output (rstb through two l = 4 inverters, delay not measured)
+left the figure unchanged.
 
 Fix: the p1e NAND in the phase generator takes rstb in place of its input tied high, so p1e
 stays high through reset and every plate is held at vgnd. The en_off_on bench then gives 0.7
