@@ -10,6 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all tools test unit signoff pending mod bench layout crossings phases-equal clean
+.PHONY: dec-sim dec-flow
 
 all: test
 
@@ -62,6 +63,13 @@ crossings: tools layout
 	@status=0; $(SIGNOFF) sim crossings/abbdsm_crossings.toml int1_loop int2_loop int1_settle sw_ron \
 		ota1_drive ota1_noise en_off_on mod -j $(JOBS) > build/crossings.log 2>&1 || status=$$?; \
 	cat build/crossings.log; exit $$status
+
+# the decimator's self-checking bench in icarus, and its stock ORFS flow to a routed, timed layout
+dec-sim: tools
+	$(SIGNOFF) sim $(CONFIG) dec_sim
+
+dec-flow: tools
+	$(SIGNOFF) sim $(CONFIG) dec_flow
 
 clean:
 	rm -rf build

@@ -7,6 +7,7 @@ missing=()
 command -v python3 >/dev/null || missing+=(python3)
 command -v stdbuf >/dev/null || missing+=(coreutils)
 command -v ngspice >/dev/null || missing+=(ngspice)
+command -v iverilog >/dev/null && command -v vvp >/dev/null || missing+=(iverilog)
 if [ "${#missing[@]}" -gt 0 ]; then
     sudo=""
     [ "$(id -u)" = 0 ] || sudo="sudo"
@@ -18,5 +19,9 @@ command -v signoff >/dev/null || { echo "error: the signoff command is not insta
 for tool in magic netgen klayout; do
     command -v "$tool" >/dev/null || { echo "error: $tool is not installed; the layouts need it" >&2; exit 1; }
 done
+for tool in yosys openroad; do
+    command -v "$tool" >/dev/null || { echo "error: $tool is not installed; the decimator flow needs it" >&2; exit 1; }
+done
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "error: FLOW_HOME does not hold the ORFS flow" >&2; exit 1; }
 kit="${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
 [ -f "$kit" ] || { echo "error: sky130A not found ($kit)" >&2; exit 1; }
