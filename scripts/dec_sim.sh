@@ -6,6 +6,8 @@ for tool in iverilog vvp; do
     command -v "$tool" >/dev/null || { echo "error: $tool is not installed" >&2; exit 1; }
 done
 
+[ -f model/abbdsm.sv ] || { echo "error: model/abbdsm.sv is missing; the bench runs on the model's stream" >&2; exit 1; }
+
 out="${SIGNOFF_DIR:-build/dec_sim}"
 mkdir -p "$out"
 

@@ -30,4 +30,4 @@ foreach inst [$block getInsts] {
 set core [$block getCoreArea]
 set dbu [$block getDbUnitsPerMicron]
 set area [expr { double([$core dx]) * [$core dy] / $dbu / $dbu }]
-puts [format "dec_timing: %d instances, %d without taps, fill and decap, core %.0f um2" $cells $logic $area]
+puts [format "dec_timing: %d instances, %d without tap, fill, decap and diode cells, core %.0f um2" $cells $logic $area]

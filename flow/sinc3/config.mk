@@ -4,10 +4,10 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sinc3.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/sinc3/constraint.sdc
+export PDN_TCL = $(PROJECT_ROOT)/flow/sinc3/pdn.tcl
+export PWR_NETS_VOLTAGES = vddd 1.8
+export GND_NETS_VOLTAGES = vssd 0.0
 export SYNTH_HDL_FRONTEND = slang
-
-# -noabc keeps the adders from turning into slow ripple chains
-export SYNTH_ARGS = -noabc
 
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.60
