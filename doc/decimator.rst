@@ -231,5 +231,9 @@ part of the project. dec_sim has not yet run on the project's model.
      - 200 s wall, 200 s of CPU on one thread
      -
 
+The routed netlist that the flow writes was also run once through the same bench in the same
+scratch copy, with the kit's functional cell models (FUNCTIONAL, unit delay) in place of
+rtl/sinc3.sv: 174 words, no mismatch and no unknown bit. No target repeats that run.
+
 The GDS that the flow writes was not checked with the kit's DRC deck, and the layout was not
 compared with the netlist. The flow's own antenna check found no violation.
