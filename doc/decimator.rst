@@ -95,7 +95,7 @@ edges before rising edges k-384 to k-3.
 Reset
 -----
 
-en low clears both synchroniser stages at once, and their output clears every other register,
+en low clears both synchroniser stages at once, and the second stage clears every other register,
 so dout and dvalid are 0 within a clock-to-output delay of en falling, with or without a clock.
 When en rises, the synchroniser releases the reset at the second rising edge of clk. The words
 loaded at the first three phase-0 edges after that hold only part of the kernel, so dvalid
