@@ -27,7 +27,7 @@ test: tools unit layout
 	done; \
 	echo "== signoff/pending: open items"; cat signoff/pending; exit $$status
 
-unit: tools
+unit: tools schematic
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 signoff: tools
@@ -38,6 +38,16 @@ layout:
 	$(MAGIC) layout/ota.tcl
 	$(MAGIC) layout/integ1.tcl
 	$(MAGIC) layout/integ2.tcl
+
+# the top-level schematic netlisted in batch with the kit's settings, for the unit test that
+# compares it with the hand-written top
+.PHONY: schematic
+schematic: tools
+	@mkdir -p build/xschem
+	@rm -f build/xschem/abbdsm.spice
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
+		-q -x -n -s -o build/xschem --tcl 'set top_is_subckt 1' xschem/abbdsm.sch
+	@test -s build/xschem/abbdsm.spice
 
 pending:
 	@echo "== signoff/pending: open items"

@@ -20,3 +20,4 @@ for tool in magic netgen klayout; do
 done
 kit="${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
 [ -f "$kit" ] || { echo "error: sky130A not found ($kit)" >&2; exit 1; }
+command -v xschem >/dev/null || { echo "error: xschem is not installed; the top-level schematic needs it" >&2; exit 1; }

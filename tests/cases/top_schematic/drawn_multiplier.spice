@@ -1,0 +1,5 @@
+.subckt top in clk q vdd vss
+xamp in bias mid vdd vss amp m=1
+xlatch mid clk q vdd vss latch
+cwire1 mid vss 10f m=1
+.ends

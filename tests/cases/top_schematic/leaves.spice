@@ -1,0 +1,5 @@
+.subckt amp inp inn out vdd vss
+.ends amp
+
+.subckt latch d clk q vdd vss
+.ends latch
