@@ -1,0 +1,88 @@
+"""Area estimates of the blocks that are not drawn, from their devices.
+
+python3 scripts/area_estimate.py
+"""
+import argparse
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from flatten_spice import expand, read  # noqa: E402
+
+# source and drain each reach 0.29 um past the gate, as the netlists' ad and as say
+DIFFUSION = 0.58
+
+# drawn op-amp of layout/ota.tcl
+OTA_DRAWN_UM2 = 73.5 * 94.7
+
+# sky130_fd_sc_hd__inv_1 is 1.38 x 2.72 um around 1.20 um2 of devices; custom logic is taken at
+# half that density, because it has its own wells, taps and wiring
+LOGIC_FACTOR = 1.38 * 2.72 / ((0.65 + 1.0) * (0.15 + DIFFUSION)) / 0.5
+
+BLOCKS = {"cmp": "logic", "phases": "logic", "bias": "analog"}
+
+
+class AreaError(Exception):
+    pass
+
+
+def device_area(path, top):
+    """Summed area of the kit devices of one subcircuit, flattened, in um2, and their count."""
+    try:
+        subcircuits = read(path)
+    except OSError as error:
+        raise AreaError(f"{path}: {error.strerror}") from None
+    if top not in subcircuits:
+        raise AreaError(f"{path} has no .subckt {top}")
+    lines = []
+    try:
+        expand(subcircuits, top, {port: port for port in subcircuits[top]["ports"]}, {}, "", lines)
+    except (KeyError, ValueError, IndexError) as error:
+        raise AreaError(f"{path}: cannot flatten {top} ({error})") from None
+    total, count = 0.0, 0
+    for line in lines:
+        words = line.split()
+        if words[0].startswith("c"):
+            continue
+        settings = dict(word.split("=", 1) for word in words if "=" in word)
+        model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+        if not any(kind in model for kind in ("fet", "cap_mim", "res_")):
+            raise AreaError(f"{path}: {words[0]} is a {model}, which has no area rule here")
+        try:
+            width, length = float(settings["w"]), float(settings["l"])
+        except KeyError:
+            raise AreaError(f"{path}: {words[0]} has no w or l") from None
+        total += width * (length + DIFFUSION) if "fet" in model else width * length
+        count += 1
+    return total, count
+
+
+def analog_factor(cells):
+    devices, _ = device_area(cells / "ota.spice", "ota")
+    return OTA_DRAWN_UM2 / devices
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="area estimates of the blocks that are not drawn")
+    parser.add_argument("--cells", default="cells", help="folder of the block netlists")
+    options = parser.parse_args(argv)
+    cells = pathlib.Path(options.cells)
+    try:
+        factors = {"analog": analog_factor(cells), "logic": LOGIC_FACTOR}
+        print(f"layout factor, analog (drawn op-amp over its devices) = {factors['analog']:.2f}")
+        print(f"layout factor, logic (kit inverter at half density) = {factors['logic']:.2f}")
+        total = 0.0
+        for block, kind in BLOCKS.items():
+            devices, count = device_area(cells / f"{block}.spice", block)
+            estimate = devices * factors[kind]
+            total += estimate
+            print(f"{block}: {count} devices, {devices:.0f} um2 of devices, estimate {estimate:.0f} um2")
+        print(f"estimated blocks = {total:.0f} um2")
+    except AreaError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
