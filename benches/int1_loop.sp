@@ -100,6 +100,15 @@ foreach phase 1 2
     if pm < $pm_deg
       set pm_deg = $&pm
     end
+
+    * loop gain of the p2 mid-level case for the datasheet's plot
+    if $phase = 2
+      if $level = 900
+        set wr_singlescale
+        set wr_vecnames
+        wrdata int1_loop_p2_900mv.txt loop_db loop_deg
+      end
+    end
   end
 end
 
