@@ -1,0 +1,259 @@
+abbdsm datasheet
+================
+
+abbdsm is a second-order, single-bit switched-capacitor delta-sigma modulator for the
+housekeeping ADC of a SKY130 power-management chip, built from sky130A 1.8 V devices. It
+converts a single-ended input of 0.4 to 1.4 V into a 1-bit stream at a 1 MHz clock, whose
+density is (vin - 0.4 V)/1.0 V, and is designed for 84 dB SNDR in a 2 kHz band. A sinc3
+decimator by 128 turns the stream into 16-bit words at 7.8125 kS/s.
+
+Two integrators with MIM capacitors and transmission-gate switches sample the input against
+0.9 V onto a 0.5 V virtual ground, which keeps the op-amps' PMOS input pairs saturated at the slow
+and cold corner. A StrongARM comparator with an SR latch decides the bit at each rising edge of
+clk, and a phase generator makes the non-overlapping phases and the DAC selects from clk and the
+bit.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdda, vssa
+     - supply
+     - 1.62 to 1.98 V
+     - the modulator: analog blocks, clock phases, comparator latch
+   * - vin
+     - input
+     - 0.4 to 1.4 V
+     - signal input, driven through 1 kohm
+   * - vrefp, vrefn
+     - input
+     - 1.4 V, 0.4 V
+     - DAC levels
+   * - vcm
+     - input
+     - 0.9 V
+     - comparator threshold, reference of integrator 2, reset level of both integrator outputs
+   * - vgnd
+     - input
+     - 0.5 V
+     - op-amp virtual ground and bottom-plate sampling level
+   * - ibias
+     - input
+     - 10 uA
+     - bias current sourced into an NMOS diode, 0 to 0.9 V compliance
+   * - clk
+     - input
+     - 1 MHz, 50 %, 5 ns edges
+     - p1 while clk is high, p2 while it is low
+   * - en
+     - input
+     - vdda logic
+     - low: op-amps and bias off, clocks stopped, integrators in reset, bs low
+   * - bs
+     - output
+     - vdda logic
+     - bitstream, changes just after clk rises, read at the falling edge of clk
+   * - vddd, vssd
+     - supply
+     - 1.8 V
+     - decimator
+   * - dout[15:0]
+     - output
+     - vddd logic
+     - decimator word, offset binary, vin = 0.4 V + 1.0 V x dout/65536
+   * - dvalid
+     - output
+     - vddd logic
+     - decimator word valid, at 7.8125 kS/s
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - vdda
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - vin, stream density
+     - 0.4 to 1.4 V
+   * - vin, full SNDR
+     - 0.45 to 1.35 V
+   * - Clock
+     - 1 MHz, 50 % duty cycle, 5 ns edges
+   * - Reference sources
+     - 50 ohm
+
+Every figure of this datasheet is given at four corners of process, supply, temperature and
+passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdda
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+
+Operation
+---------
+
+Both integrators are non-inverting and delaying. With vdac at 1.4 V when the bit d is 1 and at
+0.4 V otherwise, the loop is::
+
+    y1[n+1] = y1[n] + (vin[n] - vdac[n])/4
+    y2[n+1] = y2[n] + (y1[n] - vcm)/4 - (vdac[n] - vcm)/8
+    d[n]    = y2[n] > vcm
+
+which gives a noise transfer function of (1 - z^-1)^2. Integrator 1 samples vin on Cs1 in p1 and
+takes vdac through the same capacitor in p2. Integrator 2 samples y1 against vcm on Cs2 in p1
+and takes the DAC level through its own Cd2 in p2. The mean of y1 follows the input at half
+slope about 0.9 V, and y2 sits about 0.9 V.
+
+clk rising ends p2, and after a gap p1e and p1 rise. The comparator evaluates on p1 rising, and
+bs follows the decision. clk falling ends p1e first and then p1, and after a gap p2 rises with
+p2p or p2n, the DAC select of the bit.
+
+While en is low, each summing node is tied to vgnd and each integrator output to vcm with the
+op-amps off. After en rises, the integrators stay in reset until the second rising edge of clk,
+so that the op-amps wake with their summing nodes held. The first p1 starts at that edge, and
+the comparator stays clear through it, so the first bit after en is always 0. en must be held
+low until vdda is within its range.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - integ1
+     - Cs1 = 1 pF and Ci1 = 4 pF of sky130_fd_pr__cap_mim_m3_1 units, lvt transmission gates
+       on the driven side, normal-Vt switches on the summing node, op-amp 1
+   * - integ2
+     - Cs2 = 0.25 pF, Cd2 = 0.125 pF and Ci2 = 1 pF, the same switch plan, op-amp 2
+   * - op-amp
+     - two-stage Miller: PMOS input pair (pfet_01v8_lvt, 4 x 20/2 um a side) on a long-channel
+       NMOS mirror, class-AB common-source output (nfet_01v8_lvt and pfet_01v8_lvt, L = 0.35 um)
+       set by a floating control pair and diode-connected replica stacks, 30 x 30 um MIM Miller
+       capacitor with a high-resistance poly nulling resistor
+   * - cmp
+     - StrongARM comparator (NMOS pair) and NAND SR latch, cleared in reset
+   * - phases
+     - non-overlapping p1 and p2, early p1e, DAC selects p2p and p2n, all with complements, and
+       the wake sequence from en
+   * - bias
+     - NMOS diode at ibias, mirrors of 5 uA to op-amp 1 and 2.5 uA to op-amp 2, cut by en
+
+Performance
+-----------
+
+The table below gives every row of the specification and the project's own rows, with the
+figure at each corner. The view says which netlist each figure comes from. integ1 and integ2 are
+simulated from their drawn layouts, extracted with capacitance only. cmp, phases and bias are not
+drawn, and are simulated from their netlists with junction areas and estimated wire loads. Rows
+with no figure in the run are marked as not measured.
+
+.. include:: datasheet_table.rst
+
+The drive ratios (peak_source and peak_sink) divide the peak output current of op-amp 1 by the
+whole supply current of op-amp 1 at rest, 59 uA at tt, and not by the quiescent current of the
+output stage alone, which is about 24 uA. They are therefore the harder figures.
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise
+of the clocked circuit is an estimate from .noise. noise_ota1 is the input-referred noise of
+op-amp 1 from 92 Hz to 2 kHz, from a .noise analysis of integ1 frozen in p2 with out held at
+0.9 V by a DC-only path and ib from the bias block.
+
+.. figure:: int1_loop.png
+
+   Loop gain and phase of integrator 1, extracted, at tt, frozen in p2 with out at 0.9 V and
+   loaded by integrator 2. Run: ``signoff sim signoff/abbdsm.toml int1_loop --corner tt`` at
+   commit 2590a6c, whose figures at tt equal those of the CI run of commit 3456262. The margin
+   here is 70.9 deg. pm_int1 takes the worst of six cases (p1 and p2, out at 0.5, 0.9 and
+   1.33 V), 70.7 deg at tt.
+
+.. figure:: int1_settle.png
+
+   Settling of integrator 1, extracted, at tt, run by the phases block from its 0.9 V reset: a
+   rising step (vin 1.4 V, d = 0) and a falling one (vin 0.4 V, d = 1). The error is taken from
+   the output 5 us into a held p2. Run: ``signoff sim signoff/abbdsm.toml int1_settle --corner
+   tt`` at commit 2590a6c, whose figures at tt equal those of the CI run of commit 3456262.
+
+Area
+----
+
+integ1 and integ2 are drawn, and their areas are the lvs figures (integ1.area_um2 and
+integ2.area_um2) of the CI run of commit 3456262. cmp, phases and bias are not drawn. Their areas
+are estimates from their devices, made by ``python3 scripts/area_estimate.py``. Each transistor
+counts as W x (L + 0.58 um), and each MIM capacitor and resistor as W x L. The sum is multiplied
+by a layout factor. For bias it is 2.63, the drawn area of the op-amp (73.5 x 94.7 um) over its
+own device area. For cmp and phases, whose devices are near minimum size, it is 6.23, the area
+of the kit's sky130_fd_sc_hd__inv_1 over its device area, at half that cell's density.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - integ1
+     - 26,443 um2 (201.1 x 131.5 um)
+     - drawn
+   * - integ2
+     - 22,089 um2 (166.6 x 132.6 um)
+     - drawn
+   * - cmp
+     - 84 um2
+     - estimate, 25 devices
+   * - phases
+     - 795 um2
+     - estimate, 201 devices
+   * - bias
+     - 638 um2
+     - estimate, 10 devices
+   * - modulator blocks
+     - about 50,000 um2
+     - sum, without the wiring between the blocks
+
+.. figure:: integ1_layout.png
+
+   integ1 as drawn by layout/integ1.tcl: op-amp 1 on the left, the MIM array of Cs1 and Ci1
+   with its ring of dummy units on the right, and the switches under the array. Made by
+   ``klayout -zz -r layout/plot_integ.py`` after ``make layout`` at commit 2590a6c.
+
+.. figure:: integ2_layout.png
+
+   integ2 as drawn by layout/integ2.tcl, with the same floorplan and its own capacitors. Made
+   with integ1's plot at the same commit.
