@@ -12,8 +12,9 @@ LOGIC = {"dec_sim": "RTL", "dec_flow": "routed"}
 CONDITIONS = {"v_in": ("vin", "V")}
 
 VIEWS = [
-    ("extracted", "The integrator's drawn layout, extracted with capacitance only. Blocks that the bench "
-                  "places around it are simulated from their netlists."),
+    ("extracted", "The integrator's drawn layout, extracted with capacitance only. The blocks that are not "
+                  "drawn and that the bench places around it (bias, phases, cmp) are simulated from their "
+                  "netlists."),
     ("schematic", "The block's netlist, with junction areas and estimated wire loads."),
     ("modulator", "The whole modulator on transistors: integ1 and integ2 extracted, cmp, phases and bias "
                   "from their netlists."),
@@ -58,7 +59,7 @@ def view_of(row):
     if bench in WHOLE_MODULATOR:
         return "modulator"
     if row.get("samples"):
-        # mismatch samples run on the op-amp's netlist, as the specification sets for the offset
+        # the offset samples are simulated on the schematic
         return "schematic"
     if cell in DRAWN:
         return "extracted"
