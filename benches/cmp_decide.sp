@@ -2,8 +2,7 @@ comparator trip point, hysteresis and decision time
 .include ../cells/cmp.spice
 .include ../cells/phases.spice
 .csparam half={vdd / 2}
-.csparam vcm_v={v_cm}
-.param ramp_low=-0.1 ramp_step=8m ramp_steps=25 ramp_back=0 mode_alternate=0 level_up=1m level_down=-1m
+.param mode=0 centre=0 fine_low=-8m up_level=1m down_level=-1m
 
 * supply
 vdda vdda 0 {vdd}
@@ -17,13 +16,24 @@ rclk clk_s clk 50
 ven en_s 0 pwl(0 0 0.7u 0 0.705u {vdd})
 ren en_s en 50
 
-* y2 as a staircase about vcm, one step a period in the middle of p2, from 2.75 us. It runs up
-* ramp_steps steps and, with ramp_back, down again. mode_alternate gives level_up and
-* level_down in turn instead.
-bstep step 0 v = max(floor((time - 2.75u) / 1u), -1)
-bramp inp_s 0 v = {v_cm} + (mode_alternate > 0.5
-+ ? (v(step) < 0 ? level_down : ((v(step) - 2 * floor(v(step) / 2)) < 0.5 ? level_up : level_down))
-+ : ramp_low + ramp_step * max(v(step) < ramp_steps ? v(step) : (ramp_back > 0.5 ? 2 * ramp_steps - v(step) : ramp_steps), 0))
+* y2 about vcm, one level a period, changed in the middle of p2 from 2.75 us on. mode 0 is a
+* ramp of 12 mV steps from -192 mV. Modes 1 and 2 run in groups of four periods, 20 mV under the
+* centre, a test level, 20 mV over the centre, the test level again, so that each test follows
+* a known decision. In mode 1 the test level rises 1 mV a group from fine_low, in mode 2 it
+* is up_level after the low period and down_level after the high one.
+bstep step 0 v = floor((time - 2.75u) / 1u)
+bgroup group 0 v = floor(v(step) / 4)
+bslot slot 0 v = v(step) - 4 * floor(v(step) / 4)
+bramp inp_s 0 v = {v_cm} + (mode < 0.5
++ ? -192m + 12m * (v(step) < 0 ? 0 : (v(step) > 32 ? 32 : v(step)))
++ : (v(step) < 0 || v(slot) < 0.5 ? centre - 20m : (v(slot) > 1.5 && v(slot) < 2.5 ? centre + 20m
++ : (mode < 1.5 ? fine_low + 1m * v(group) : (v(slot) < 1.5 ? up_level : down_level)))))
+
+* decisions after a low and after a high period: d through the period after each test
+bdone after_low 0 v = (time > 3u && v(slot_d) > 0.5 && v(slot_d) < 1.5 && v(phase_d) > 0.05 && v(phase_d) < 0.98) ? v(d) : 0
+bdtwo after_high 0 v = (time > 3u && v(slot_d) > 2.5 && v(phase_d) > 0.05 && v(phase_d) < 0.98) ? v(d) : 0
+bsd slot_d 0 v = floor((time - 3u) / 1u) - 4 * floor(floor((time - 3u) / 1u) / 4)
+bpd phase_d 0 v = (time - 3u) / 1u - floor((time - 3u) / 1u)
 
 * op-amp 2 output: closed-loop resistance and the node's capacitance
 rout inp_s y2 2k
@@ -55,57 +65,66 @@ cbs d 0 10f
 .control
 set num_threads=1
 
-* coarse ramp, 8 mV a period from -100 mV. Each threshold is read from the count of each
-* decision along a ramp, which averages any chatter of the decisions near it.
-tran 10n 28.1u 0 1n
-meas tran high_coarse integ v(d) from=3.02u to=28.02u
-let zeros_coarse = 25 - high_coarse / (2 * half * 1u)
-if zeros_coarse < 0.5 | zeros_coarse > 24.5
+* coarse ramp, 33 periods. The trip point is read from the count of decisions along the ramp,
+* which also averages any chatter near it.
+tran 10n 36.1u 0 1n
+meas tran high_coarse integ v(d) from=3.02u to=36.02u
+let ones_coarse = high_coarse / (2 * half * 1u)
+if ones_coarse < 0.5 | ones_coarse > 32.5
   echo "error: the coarse ramp does not cross the trip point"
 end
-let coarse = -0.1 + 8m * (zeros_coarse - 0.5)
+let centre = -192m + 12m * (33 - ones_coarse - 0.5)
 
-* fine ramp, 0.5 mV a period from 8 mV under the coarse trip to 4 mV over it, and back
-* let vectors belong to the plot of their run, so the ramp's start is kept as a variable
-let fine_low = coarse - 8m
+* fine test levels, 1 mV apart over 8 mV each side of the centre, each after a low and after
+* a high period; let vectors belong to the plot of their run, so the values are kept as variables
+let fine_low = centre - 8m
+set centre_text = $&centre
 set fine_low_text = $&fine_low
-alterparam ramp_low = $&fine_low
-alterparam ramp_step = 0.5m
-alterparam ramp_steps = 24
-alterparam ramp_back = 1
+alterparam mode = 1
+alterparam centre = $&centre
+alterparam fine_low = $&fine_low
 reset
-tran 10n 52.1u 0 1n
+tran 10n 67.1u 0 1n
+let centre = $centre_text
 let fine_low = $fine_low_text
-meas tran high_up integ v(d) from=3.02u to=27.02u
-meas tran high_down integ v(d) from=28.02u to=52.02u
-let zeros_up = 24 - high_up / (2 * half * 1u)
-let ones_down = high_down / (2 * half * 1u)
-if zeros_up < 0.5 | zeros_up > 23.5 | ones_down < 0.5 | ones_down > 23.5
-  echo "error: the fine ramp does not cross both trip points"
+meas tran high_after_low integ v(after_low) from=3u to=67u
+meas tran high_after_high integ v(after_high) from=3u to=67u
+let ones_after_low = high_after_low / (2 * half * 0.93u)
+let ones_after_high = high_after_high / (2 * half * 0.93u)
+if ones_after_low < 0.5 | ones_after_low > 15.5 | ones_after_high < 0.5 | ones_after_high > 15.5
+  echo "error: the fine test levels do not cross both trip points"
 end
-let trip_up = fine_low + 0.5m * (zeros_up - 0.5)
-let trip_down = fine_low + 0.5m * (24 - ones_down - 0.5)
-let trip_mv = 500 * (trip_up + trip_down)
-let hyst_mv = 1000 * (trip_up - trip_down)
+
+* trip points after a 0 and after a 1, each half a step inside the first level past it
+let trip_after_low = fine_low + 1m * (16 - ones_after_low - 0.5)
+let trip_after_high = fine_low + 1m * (16 - ones_after_high - 0.5)
+let trip_mv = 500 * (trip_after_low + trip_after_high)
+let hyst_mv = 1000 * (trip_after_low - trip_after_high)
 print trip_mv hyst_mv
 
-* 1 mV over the rising trip and under the falling one, in turn
-alterparam mode_alternate = 1
-let over_up = trip_up + 1m
-let under_down = trip_down - 1m
-alterparam level_up = $&over_up
-alterparam level_down = $&under_down
+* 1 mV over the trip point after a 0, then 1 mV under it after a 1, read in the second group
+let over_up = trip_after_low + 1m
+let under_down = trip_after_high - 1m
+alterparam mode = 2
+alterparam up_level = $&over_up
+alterparam down_level = $&under_down
 reset
-tran 10n 9u 0 1n
-meas tran t_p1_up when v(p1)=$&half rise=6
+tran 10n 10.6u 0 1n
+meas tran t_p1_up when v(p1)=$&half rise=7
 meas tran t_d_up when v(d)=$&half rise=1 from=$&t_p1_up
-meas tran t_p1_down when v(p1)=$&half rise=7
+meas tran t_p1_down when v(p1)=$&half rise=9
 meas tran t_d_down when v(d)=$&half fall=1 from=$&t_p1_down
+let settled_up = t_d_up + 20n
+let settled_down = t_d_down + 20n
+meas tran d_low_after_up min v(d) from=$&settled_up to=9u
+meas tran d_high_after_down max v(d) from=$&settled_down to=10.6u
+if d_low_after_up < $&half | d_high_after_down > $&half
+  echo "error: d went back within the period after a decision"
+end
 let t_rise_ns = 1e9 * (t_d_up - t_p1_up)
 let t_fall_ns = 1e9 * (t_d_down - t_p1_down)
 if t_rise_ns <= 0 | t_rise_ns > 400 | t_fall_ns <= 0 | t_fall_ns > 400
-  echo "error: no decision in the p1 of the alternating input"
-  quit 1
+  echo "error: no decision in the p1 of a test level"
 end
 let t_decide_ns = t_rise_ns
 if t_fall_ns > t_rise_ns

@@ -1,0 +1,52 @@
+Comparator offset
+=================
+
+The first run of the comparator bench with mismatch (cmp_decide, 20 fixed-seed samples at tt,
+schematic, with the input pair at 0.42/0.15 um) put the trip points between about -110 and
++100 mV. Six of the 20 samples fell outside the bench's ramp of +-100 mV, and the 14 inside it
+spread with a sigma of about 55 mV, against the 20 mV that the plan allows.
+
+Cause: the input pair was drawn at the smallest size to keep its gate charge, and so the
+kickback into op-amp 2's output, small. At 0.063 um2 a device its threshold mismatch alone is
+tens of millivolts.
+
+Trials on a scratch bench with the comparator alone, an ideal clock and 12 fixed-seed samples at
+tt (trip point read from a slow ramp up and down):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - trip mean
+     - trip sigma
+   * - none (input pair 0.42/0.15 um)
+     - -9.5 mV
+     - 88 mV (20 samples)
+   * - latch devices 2/0.5 um
+     - 14 mV
+     - 96 mV (6 samples)
+   * - input pair 4/1 um
+     - 13 mV
+     - 5.7 mV (8 samples)
+   * - input pair 1/4 um
+     - -2.3 mV
+     - 8.3 mV
+   * - input pair 2/2 um
+     - 2.9 mV
+     - 4.7 mV
+
+The input pair sets the offset, not the latch. The wide pair of 4/1 um moves the mean by about
+13 mV, because its larger overlap capacitance kicks y2, fed through 2 kohm, harder than vcm.
+
+The 2/2 um pair was then run in the comparator bench, clocked by the phase generator, at tt
+without mismatch. Its decisions were not monotonic in the input. Each test level followed a
+decision forced low or high by a level 20 mV away, and the comparator gave 0 up to 5 mV, 1 at
+5.5 and 6 mV, 0 at 6.5 mV, 1 at 7 mV and 0 again from 7.5 to 8.5 mV, the same after a 0 and
+after a 1. The larger gate charge kicks y2 through the 2 kohm source while the latch splits, by
+as much as the overdrive, and vcm, fed through 50 ohm, is hardly kicked at all. The 2/2 um pair
+was not adopted.
+
+The comparator keeps its first input pair, and the trip-point row stays open in
+signoff/pending with the figures above. A pair large enough for the offset needs the kick on
+y2 dealt with first, for example by neutralising capacitors cross-coupled from each drain to the
+other gate, or by a preamplifier. Neither has been tried.
