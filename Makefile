@@ -83,3 +83,17 @@ dec-flow: tools
 
 clean:
 	rm -rf build
+
+# matplotlib for the datasheet's plots, in a venv of the build
+PLOT_PYTHON := build/venv/bin/python
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet matplotlib
+
+# dc transfer and inl of the model and the decimator from 0.4 to 1.4 V, with the model's
+# parameters from its bench at tt; outside ci, the result is kept in the datasheet
+.PHONY: dc-transfer
+dc-transfer: tools $(PLOT_PYTHON)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	$(PLOT_PYTHON) scripts/dc_transfer.py --params build/signoff/abbdsm.sim.model/spec/model/tt/model.params \
+		--points 101 --plot doc/dc_transfer.png
