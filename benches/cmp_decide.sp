@@ -110,26 +110,32 @@ alterparam up_level = $&over_up
 alterparam down_level = $&under_down
 reset
 tran 10n 10.6u 0 1n
+
+* a decision that does not come keeps the -1, since a failed meas keeps the old value
+let t_d_up = -1
+let t_d_down = -1
 meas tran t_p1_up when v(p1)=$&half rise=7
 meas tran t_d_up when v(d)=$&half rise=1 from=$&t_p1_up
 meas tran t_p1_down when v(p1)=$&half rise=9
 meas tran t_d_down when v(d)=$&half fall=1 from=$&t_p1_down
-let settled_up = t_d_up + 20n
-let settled_down = t_d_down + 20n
-meas tran d_low_after_up min v(d) from=$&settled_up to=9u
-meas tran d_high_after_down max v(d) from=$&settled_down to=10.6u
-if d_low_after_up < $&half | d_high_after_down > $&half
-  echo "error: d went back within the period after a decision"
+if t_d_up > 0 & t_d_down > 0
+  let settled_up = t_d_up + 20n
+  let settled_down = t_d_down + 20n
+  meas tran d_low_after_up min v(d) from=$&settled_up to=9u
+  meas tran d_high_after_down max v(d) from=$&settled_down to=10.6u
+  let t_rise_ns = 1e9 * (t_d_up - t_p1_up)
+  let t_fall_ns = 1e9 * (t_d_down - t_p1_down)
+  let t_decide_ns = t_rise_ns
+  if t_fall_ns > t_rise_ns
+    let t_decide_ns = t_fall_ns
+  end
+  if d_low_after_up < $&half | d_high_after_down > $&half | t_decide_ns > 400
+    echo "no decision time: d went back within the period, or came after 400 ns"
+  else
+    print t_rise_ns t_fall_ns t_decide_ns
+  end
+else
+  echo "no decision time: no decision at 1 mV overdrive"
 end
-let t_rise_ns = 1e9 * (t_d_up - t_p1_up)
-let t_fall_ns = 1e9 * (t_d_down - t_p1_down)
-if t_rise_ns <= 0 | t_rise_ns > 400 | t_fall_ns <= 0 | t_fall_ns > 400
-  echo "error: no decision in the p1 of a test level"
-end
-let t_decide_ns = t_rise_ns
-if t_fall_ns > t_rise_ns
-  let t_decide_ns = t_fall_ns
-end
-print t_rise_ns t_fall_ns t_decide_ns
 .endc
 .end

@@ -46,7 +46,8 @@ after a 1. The larger gate charge kicks y2 through the 2 kohm source while the l
 as much as the overdrive, and vcm, fed through 50 ohm, is hardly kicked at all. The 2/2 um pair
 was not adopted.
 
-The comparator keeps its first input pair, and the trip-point row stays open in
-signoff/pending with the figures above. A pair large enough for the offset needs the kick on
+The comparator keeps its first input pair. The comparator bench, with each test level after a
+forced decision, gave a trip-point sigma of 69 mV over its 20 fixed-seed samples at tt (mean
+7.8 mV, from -133 to +142 mV), and the trip-point row stays open in signoff/pending. A pair large enough for the offset needs the kick on
 y2 dealt with first, for example by neutralising capacitors cross-coupled from each drain to the
 other gate, or by a preamplifier. Neither has been tried.
