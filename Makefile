@@ -65,3 +65,8 @@ crossings: tools layout
 
 clean:
 	rm -rf build
+
+.PHONY: model
+# the model bench at one corner: make model CORNER=ss_hot
+model: tools
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)

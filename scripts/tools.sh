@@ -7,6 +7,7 @@ missing=()
 command -v python3 >/dev/null || missing+=(python3)
 command -v stdbuf >/dev/null || missing+=(coreutils)
 command -v ngspice >/dev/null || missing+=(ngspice)
+{ command -v iverilog >/dev/null && command -v vvp >/dev/null; } || missing+=(iverilog)
 if [ "${#missing[@]}" -gt 0 ]; then
     sudo=""
     [ "$(id -u)" = 0 ] || sudo="sudo"

@@ -1,0 +1,240 @@
+`timescale 1ns / 1ps
+
+// Real-number model of the modulator loop, one update a clock period. With its default
+// parameters it is the ideal loop; +abbdsm_params=FILE reads a corner's parameters, one
+// "name value" pair a line, from the model bench.
+module abbdsm_model #(
+    parameter real A1 = 0.25,
+    parameter real A2 = 0.25,
+    parameter real B2 = 0.125,
+    parameter real VREFP = 1.4,
+    parameter real VREFN = 0.4,
+    parameter real VCM = 0.9,
+    parameter real VGND = 0.5,
+    parameter real T_DECIDE_NS = 10.0
+) (
+    input logic clk,
+    input logic en,
+    input real vin,
+    output logic bs
+);
+
+    localparam int POINTS = 256;
+
+    // loop coefficients
+    real a1 = A1, a2 = A2, b2 = B2;
+    real vrefp = VREFP, vrefn = VREFN, vcm = VCM, vgnd = VGND;
+    real t_decide_ns = T_DECIDE_NS;
+
+    // summing-node parasitics over ci, on the summing node and on the sampling plates
+    real sum1 = 0.0, plate1 = 0.0, sum2 = 0.0, plate2 = 0.0;
+
+    // virtual-ground error against output, on a uniform grid from low to high; the grid's
+    // ends are the output swing
+    int curve1_points = 0, curve2_points = 0;
+    real curve1_low = 0.0, curve1_step = 1.0, curve2_low = 0.0, curve2_step = 1.0;
+    real curve1[POINTS], curve2[POINTS];
+
+    // settling error left at the end of p2, as a share of the step
+    real settle1 = 0.0, settle2 = 0.0;
+
+    // comparator trip point and hysteresis about vcm, in volts
+    real trip = 0.0, hysteresis = 0.0;
+
+    // input-referred noise per sample, volts rms: kT/C of both phases, op-amp 1 in band,
+    // op-amp 1 white floor folded by the loop bandwidth
+    real sigma_ktc = 0.0, sigma_band = 0.0, sigma_fold = 0.0;
+    int seed_ktc = 1, seed_band = 2, seed_fold = 3;
+
+    // state
+    real y1 = VCM, y2 = VCM;
+    real sampled_vin = VCM, sampled_y1 = VCM;
+    logic d = 1'b0;
+    logic run1 = 1'b0, run2 = 1'b0, run3 = 1'b0, run4 = 1'b0, run5 = 1'b0;
+    logic released;
+
+    assign released = run4;
+
+    // parameter file
+    initial begin
+        string path, name;
+        real value;
+        int handle, count;
+        if ($value$plusargs("abbdsm_params=%s", path)) begin
+            handle = $fopen(path, "r");
+            if (handle == 0) $fatal(1, "abbdsm_model: cannot open %s", path);
+            while (!$feof(handle)) begin
+                count = $fscanf(handle, "%s %f\n", name, value);
+                if (count != 2) $fatal(1, "abbdsm_model: unreadable line in %s", path);
+                set_parameter(name, value);
+            end
+            $fclose(handle);
+            if (curve1_points == 1 || curve2_points == 1)
+                $fatal(1, "abbdsm_model: a transfer curve needs two points or none");
+        end
+        y1 = vcm;
+        y2 = vcm;
+    end
+
+    task automatic set_parameter(input string name, input real value);
+        int index;
+        string number;
+        if (name == "a1") a1 = value;
+        else if (name == "a2") a2 = value;
+        else if (name == "b2") b2 = value;
+        else if (name == "vrefp") vrefp = value;
+        else if (name == "vrefn") vrefn = value;
+        else if (name == "vcm") vcm = value;
+        else if (name == "vgnd") vgnd = value;
+        else if (name == "t_decide_ns") t_decide_ns = value;
+        else if (name == "sum1") sum1 = value;
+        else if (name == "plate1") plate1 = value;
+        else if (name == "sum2") sum2 = value;
+        else if (name == "plate2") plate2 = value;
+        else if (name == "curve1_low") curve1_low = value;
+        else if (name == "curve1_step") curve1_step = value;
+        else if (name == "curve2_low") curve2_low = value;
+        else if (name == "curve2_step") curve2_step = value;
+        else if (name == "settle1") settle1 = value;
+        else if (name == "settle2") settle2 = value;
+        else if (name == "trip") trip = value;
+        else if (name == "hysteresis") hysteresis = value;
+        else if (name == "sigma_ktc") sigma_ktc = value;
+        else if (name == "sigma_band") sigma_band = value;
+        else if (name == "sigma_fold") sigma_fold = value;
+        else if (name == "seed") begin
+            seed_ktc = 3 * $rtoi(value) + 1;
+            seed_band = 3 * $rtoi(value) + 2;
+            seed_fold = 3 * $rtoi(value) + 3;
+        end
+        else if (name.substr(0, 5) == "curve1" || name.substr(0, 5) == "curve2") begin
+            number = name.substr(7, name.len() - 1);
+            index = number.atoi();
+            if (name.substr(6, 6) != "_" || index < 0 || index >= POINTS)
+                $fatal(1, "abbdsm_model: bad curve point %s", name);
+            if (name.substr(0, 5) == "curve1") begin
+                curve1[index] = value;
+                if (index + 1 > curve1_points) curve1_points = index + 1;
+            end else begin
+                curve2[index] = value;
+                if (index + 1 > curve2_points) curve2_points = index + 1;
+            end
+        end
+        else $fatal(1, "abbdsm_model: unknown parameter %s", name);
+    endtask
+
+    // virtual-ground error at an output level, interpolated; zero with no curve (infinite gain)
+    function automatic real error_at(input int which, input real y);
+        real position, share;
+        int index, points;
+        points = which == 1 ? curve1_points : curve2_points;
+        if (points == 0) return 0.0;
+        position = which == 1 ? (y - curve1_low) / curve1_step : (y - curve2_low) / curve2_step;
+        index = $rtoi($floor(position));
+        if (index < 0) index = 0;
+        if (index > points - 2) index = points - 2;
+        share = position - index;
+        return which == 1 ? curve1[index] + share * (curve1[index + 1] - curve1[index])
+                          : curve2[index] + share * (curve2[index + 1] - curve2[index]);
+    endfunction
+
+    function automatic real swing_low(input int which);
+        int points = which == 1 ? curve1_points : curve2_points;
+        if (points == 0) return -1.0e9;
+        return which == 1 ? curve1_low : curve2_low;
+    endfunction
+
+    function automatic real swing_high(input int which);
+        int points = which == 1 ? curve1_points : curve2_points;
+        if (points == 0) return 1.0e9;
+        return which == 1 ? curve1_low + (points - 1) * curve1_step : curve2_low + (points - 1) * curve2_step;
+    endfunction
+
+    // Charge on the summing node, its plates and ci before and after p2, with the virtual
+    // ground at vgnd - error(y):
+    //   y_new + (1 + gain + sum + plate) error(y_new) = y_old + (1 + sum) error(y_old) + charge
+    // where gain is the sampling ratio and charge the sampled step. The left side rises with
+    // y_new, so it is solved by bisection inside the swing.
+    function automatic real integrate(input int which, input real y_old, input real gain, input real charge);
+        real sum, plate, target, low, high, middle;
+        sum = which == 1 ? sum1 : sum2;
+        plate = which == 1 ? plate1 : plate2;
+        target = y_old + (1.0 + sum) * error_at(which, y_old) + charge;
+        low = swing_low(which);
+        high = swing_high(which);
+        if (low < -1.0e8) return target;
+        if (left_side(which, low, gain + sum + plate) >= target) return low;
+        if (left_side(which, high, gain + sum + plate) <= target) return high;
+        repeat (48) begin
+            middle = 0.5 * (low + high);
+            if (left_side(which, middle, gain + sum + plate) < target) low = middle;
+            else high = middle;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
+    function automatic real left_side(input int which, input real y, input real load);
+        return y + (1.0 + load) * error_at(which, y);
+    endfunction
+
+    function real gaussian(input int which);
+        case (which)
+            0: return $dist_normal(seed_ktc, 0, 1000000) / 1.0e6;
+            1: return $dist_normal(seed_band, 0, 1000000) / 1.0e6;
+            default: return $dist_normal(seed_fold, 0, 1000000) / 1.0e6;
+        endcase
+    endfunction
+
+    // wake, as the phase generator: latch a follows en while clk is low, b while clk is high,
+    // c while clk is low, d while clk is high; p1 starts at the clk rise where d opens, and
+    // the comparator is released in the first p2
+    always @(negedge en) begin
+        run1 <= 1'b0;
+        run2 <= 1'b0;
+        run3 <= 1'b0;
+        run4 <= 1'b0;
+        run5 <= 1'b0;
+        d <= 1'b0;
+        bs <= 1'b0;
+        y1 <= vcm;
+        y2 <= vcm;
+    end
+
+    always @(posedge en) if (!clk) run1 <= 1'b1;
+
+    initial bs = 1'b0;
+
+    // p1: the comparator decides on y2, integrator 1 samples vin and integrator 2 samples y1
+    always @(posedge clk) if (en) begin
+        logic decision;
+        run2 <= run1;
+        run4 <= run3;
+        if (run3) begin
+            if (run5)
+                decision = y2 - vcm > trip + (d ? -0.5 * hysteresis : 0.5 * hysteresis);
+            else
+                decision = 1'b0;
+            d <= decision;
+            bs <= #(t_decide_ns) decision;
+        end
+    end
+
+    // p2: both integrators take their charge, with the dac set by d
+    always @(negedge clk) if (en) begin
+        real vdac, settled1, settled2, noise;
+        run1 <= 1'b1;
+        run3 <= run2;
+        if (run4) begin
+            run5 <= 1'b1;
+            vdac = d ? vrefp : vrefn;
+            noise = sigma_ktc * gaussian(0) + sigma_band * gaussian(1) + sigma_fold * gaussian(2);
+            sampled_vin = vin + noise;
+            sampled_y1 = y1;
+            settled1 = integrate(1, y1, a1, a1 * (sampled_vin - vdac));
+            settled2 = integrate(2, y2, a2 + b2, a2 * (sampled_y1 - vcm) - b2 * (vdac - vcm));
+            y1 <= settled1 - settle1 * (settled1 - y1);
+            y2 <= settled2 - settle2 * (settled2 - y2);
+        end
+    end
+
+endmodule
