@@ -78,7 +78,9 @@ def run(text, folder, name, needed=(), timeout=3600):
         handle.write(log)
     if result.returncode != 0:
         raise MeasureError(f"{name}: ngspice exit status {result.returncode}, see {folder}/{name}.log")
-    bad = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
+    # a failed gmin step is only a warning when the next method converges; a real failure ends in an error
+    bad = [line.strip() for line in log.splitlines()
+           if FAILURE.search(line) and not line.lstrip().startswith(("Warning:", "Note:"))]
     if bad:
         raise MeasureError(f"{name}: {bad[0]}")
     values = figures(log)

@@ -1,0 +1,54 @@
+import os
+import tempfile
+import unittest
+
+from meas.table import MeasureError
+from model import decks
+
+DECK = """bench title
+.include ../cells/abbdsm.spice
+.include ../cells/ota.spice
+.include ../cells/integ1.spice
+.param v_in=0.9 other=2
+vin vin 0 {v_in}
+.end
+"""
+
+
+class Prepared(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "bench.sp")
+        with open(self.path, "w") as handle:
+            handle.write(DECK)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_cells_become_header_and_netlist_and_the_top_level_stays(self):
+        lines = decks.prepared(self.path, "/h.spice", "/n.spice", "/root").splitlines()
+        self.assertEqual(lines[:4], ["bench title", ".include /h.spice", ".include /n.spice",
+                                     ".include /root/cells/abbdsm.spice"])
+        self.assertFalse(any("../cells" in line for line in lines))
+
+    def test_parameter_is_set(self):
+        text = decks.prepared(self.path, "/h.spice", "/n.spice", "/root", {"v_in": 1.15})
+        self.assertIn(".param v_in=1.15 other=2", text)
+
+    def test_unknown_parameter_fails(self):
+        with self.assertRaises(MeasureError):
+            decks.prepared(self.path, "/h.spice", "/n.spice", "/root", {"v_out": 1.15})
+
+    def test_missing_deck_fails(self):
+        with self.assertRaises(MeasureError):
+            decks.prepared(self.path + ".missing", "/h.spice", "/n.spice", "/root")
+
+
+class Figures(unittest.TestCase):
+    def test_both_print_styles_and_the_last_value(self):
+        log = "vn_uv = 2.9e+00\nugf_p2_900mv        =  6.9e+06\nvn_uv = 3.1\nnot a figure\n"
+        self.assertEqual(decks.figures(log), {"vn_uv": 3.1, "ugf_p2_900mv": 6.9e6})
+
+
+if __name__ == "__main__":
+    unittest.main()
