@@ -1,8 +1,7 @@
 `timescale 1ns / 1ps
 
-// Real-number model of the modulator loop, one update a clock period. With its default
-// parameters it is the ideal loop; +abbdsm_params=FILE reads a corner's parameters, one
-// "name value" pair a line, from the model bench.
+// the default parameters give the ideal loop; +abbdsm_params=FILE reads a corner's parameters,
+// one "name value" pair a line, so that the decimator's bench can instantiate the model as it is
 module abbdsm_model #(
     parameter real A1 = 0.25,
     parameter real A2 = 0.25,
@@ -26,7 +25,7 @@ module abbdsm_model #(
     real vrefp = VREFP, vrefn = VREFN, vcm = VCM, vgnd = VGND;
     real t_decide_ns = T_DECIDE_NS;
 
-    // summing-node parasitics over ci, on the summing node and on the sampling plates
+    // parasitic capacitance over ci, of the summing node and of the sampling plate
     real sum1 = 0.0, plate1 = 0.0, sum2 = 0.0, plate2 = 0.0;
 
     // virtual-ground error against output, on a uniform grid from low to high; the grid's
@@ -150,11 +149,10 @@ module abbdsm_model #(
         return which == 1 ? curve1_low + (points - 1) * curve1_step : curve2_low + (points - 1) * curve2_step;
     endfunction
 
-    // Charge on the summing node, its plates and ci before and after p2, with the virtual
-    // ground at vgnd - error(y):
+    // charge on the summing node, its plates and ci across p2, with the virtual ground at
+    // vgnd - error(y):
     //   y_new + (1 + gain + sum + plate) error(y_new) = y_old + (1 + sum) error(y_old) + charge
-    // where gain is the sampling ratio and charge the sampled step. The left side rises with
-    // y_new, so it is solved by bisection inside the swing.
+    // the left side rises with y_new, so it is solved by bisection inside the swing
     function automatic real integrate(input int which, input real y_old, input real gain, input real charge);
         real sum, plate, target, low, high, middle;
         sum = which == 1 ? sum1 : sum2;
