@@ -41,7 +41,7 @@ def main():
         return 1
 
     for name in ("a1", "a2", "b2", "sum1", "plate1", "sum2", "plate2", "settle1", "trip", "hysteresis",
-                 "t_decide_ns", "sigma_ktc", "sigma_band", "sigma_fold"):
+                 "sigma_ktc", "sigma_band", "sigma_fold"):
         print(f"param_{name} = {params[name]:.6g}")
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")

@@ -10,6 +10,7 @@ GRID_POINTS = 128
 GAIN_FLOOR = 10.0
 SETTLE_BEFORE = 5e-9
 SETTLE_HOLD = 5e-6
+DECISION = ("t_p1_up", "t_d_up", "t_p1_down", "t_d_down", "t_rise_ns", "t_fall_ns", "t_decide_ns")
 
 # each integrator's charge nodes: the summing node (inn is joined to it at the top level), the
 # sampling plate, the output, and the driven side of each sampling capacitor
@@ -224,10 +225,10 @@ class Corner:
         except ValueError as error:
             raise MeasureError(f"unreadable corner setting: {error}") from None
 
-    def deck(self, name, needed=(), params=None):
+    def deck(self, name, needed=(), params=None, may_fail=()):
         text = decks.prepared(os.path.join(self.root, "benches", f"{name}.sp"), self.header, self.netlist,
                               self.root, params)
-        return decks.run(text, os.path.join(self.folder, name), name, needed)
+        return decks.run(text, os.path.join(self.folder, name), name, needed, may_fail=may_fail)
 
     def parameters(self):
         """The model's parameters and the figures behind them."""
@@ -284,12 +285,12 @@ class Corner:
                                   settling_error(time, phase_fall, out_fall, self.vdd, width))
         figures["settle1_ppm"] = params["settle1"] * 1e6
 
-        # comparator
-        comparator = self.deck("cmp_decide", ["trip_mv", "hyst_mv", "t_decide_ns"])
+        # comparator; its decision time only places bs inside the period, so a failure of that part
+        # of the deck leaves the model's default
+        comparator = self.deck("cmp_decide", ["trip_mv", "hyst_mv"], may_fail=DECISION)
         params["trip"] = comparator["trip_mv"] * 1e-3
         params["hysteresis"] = comparator["hyst_mv"] * 1e-3
-        params["t_decide_ns"] = comparator["t_decide_ns"]
-        figures.update({name: comparator[name] for name in ("trip_mv", "hyst_mv", "t_decide_ns")})
+        figures.update({name: comparator[name] for name in ("trip_mv", "hyst_mv")})
 
         # op-amp 1 noise: the band from its own bench, the floor from the block deck, and the
         # loop bandwidth in p2 from the loop bench

@@ -62,8 +62,21 @@ def figures(log):
     return values
 
 
-def run(text, folder, name, needed=(), timeout=3600):
-    """Runs one deck in its own folder; any error line, a bad exit or a missing figure fails it."""
+def failures(log, may_fail=()):
+    """Lines of a log that void its run: errors and failed measures, less those that name only
+    figures in may_fail. A failed gmin step that the next method recovers is only a warning."""
+    allowed = re.compile(r"\b(" + "|".join(map(re.escape, may_fail)) + r")\b") if may_fail else None
+    return [line.strip() for line in log.splitlines()
+            if FAILURE.search(line) and not line.lstrip().startswith(("Warning:", "Note:"))
+            and not (allowed and allowed.search(line))]
+
+
+def run(text, folder, name, needed=(), timeout=3600, may_fail=()):
+    """Runs one deck in its own folder; any error line, a bad exit or a missing figure fails it.
+
+    An error line that names only figures listed in may_fail is let pass, for a deck whose other
+    figures are not used; those figures are then dropped.
+    """
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
@@ -79,11 +92,10 @@ def run(text, folder, name, needed=(), timeout=3600):
     if result.returncode != 0:
         raise MeasureError(f"{name}: ngspice exit status {result.returncode}, see {folder}/{name}.log")
     # a failed gmin step is only a warning when the next method converges; a real failure ends in an error
-    bad = [line.strip() for line in log.splitlines()
-           if FAILURE.search(line) and not line.lstrip().startswith(("Warning:", "Note:"))]
+    bad = failures(log, may_fail)
     if bad:
         raise MeasureError(f"{name}: {bad[0]}")
-    values = figures(log)
+    values = {key: value for key, value in figures(log).items() if key not in may_fail}
     for key in needed:
         if key not in values or not math.isfinite(values[key]):
             raise MeasureError(f"{name}: no figure {key} in the log")

@@ -44,6 +44,27 @@ class Prepared(unittest.TestCase):
             decks.prepared(self.path + ".missing", "/h.spice", "/n.spice", "/root")
 
 
+class Failures(unittest.TestCase):
+    LOG = """trip_mv = 0.5
+Warning: Dynamic gmin stepping failed
+Note: True gmin stepping completed
+Error: measure  t_d_down  when(WHEN) : out of interval
+Error: RHS "1e9 * (t_d_down - t_p1_down)" invalid
+"""
+
+    def test_error_and_failed_measure_void_the_run(self):
+        self.assertEqual(len(decks.failures(self.LOG)), 2)
+        self.assertEqual(decks.failures(" meas tran x when v(d)=0.9 rise=1 failed!\n"),
+                         ["meas tran x when v(d)=0.9 rise=1 failed!"])
+
+    def test_recovered_gmin_step_is_no_failure(self):
+        self.assertEqual(decks.failures("Warning: Dynamic gmin stepping failed\n"), [])
+
+    def test_figures_that_may_fail(self):
+        self.assertEqual(decks.failures(self.LOG, ("t_d_down", "t_p1_down")), [])
+        self.assertEqual(len(decks.failures(self.LOG, ("t_d_up",))), 2)
+
+
 class Figures(unittest.TestCase):
     def test_both_print_styles_and_the_last_value(self):
         log = "vn_uv = 2.9e+00\nugf_p2_900mv        =  6.9e+06\nvn_uv = 3.1\nnot a figure\n"
