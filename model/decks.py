@@ -91,7 +91,6 @@ def run(text, folder, name, needed=(), timeout=3600, may_fail=()):
         handle.write(log)
     if result.returncode != 0:
         raise MeasureError(f"{name}: ngspice exit status {result.returncode}, see {folder}/{name}.log")
-    # a failed gmin step is only a warning when the next method converges; a real failure ends in an error
     bad = failures(log, may_fail)
     if bad:
         raise MeasureError(f"{name}: {bad[0]}")
