@@ -107,10 +107,12 @@ without its noise sequences there, since the transistor run is noiseless.
 Results
 -------
 
-The figures below come from the model bench, run with
-``signoff sim signoff/abbdsm.toml model agree -j 4`` on a scratch copy of commit b19d07e, and
-at ss_hot with ``signoff sim signoff/abbdsm.toml model --corner ss_hot`` on commit 9a1c723,
-after the comparator bench's decision-time part had failed there (see below). The block
+The figures below come from one run of ``signoff sim signoff/abbdsm.toml model agree -j 4`` on
+a scratch copy of commit b19d07e, and from ``signoff sim signoff/abbdsm.toml model --corner
+ss_hot`` on commit 9a1c723. In the first run the model bench failed at ss_hot, where the
+comparator bench's decision-time part fails (see below), and the change of commit cc61df3
+that lets that part fail was copied into the scratch tree while the run went on. The agree
+points at tt and at ss_cold, 0.65 V, had started before it and did not use it. The block
 simulations use the extracted layouts of integ1 and integ2 and the schematics of cmp, phases
 and bias. Every figure is the model's; the noise rows are .noise estimates.
 
