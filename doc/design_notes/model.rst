@@ -23,8 +23,8 @@ offset and its output swing all enter through one curve::
 
 Here sum and plate are the parasitic capacitances of the summing node and of the sampling
 plate, each over Ci. The left side rises with y', so each update is solved by bisection
-between the ends of the measured curve, which are the output swing. The settling error left at the end of p2
-then takes its share of the step back. The comparator decides y2 - vcm against its trip point,
+between the ends of the measured curve, which are the output swing. The settling error left
+at the end of p2 then takes its share of the step back. The comparator decides y2 - vcm against its trip point,
 moved by half the hysteresis away from the last decision.
 
 The wake follows the phase generator: four latches clocked alternately by clk, the first p1 at
@@ -57,8 +57,9 @@ from another run.
      - int1_settle: the share of each full-scale step still missing one p2 width after p2
        rises, the worse of the two; the p2 width from the phase generator run in
        benches/model_blocks.sp.
-   * - trip point, hysteresis, decision time
-     - cmp_decide: trip_mv, hyst_mv, t_decide_ns.
+   * - trip point, hysteresis
+     - cmp_decide: trip_mv and hyst_mv. Its decision time is not used, and bs changes 10 ns
+       after clk rises.
    * - kT/C sequence
      - 2kT/Cs1 a period, with Cs1 as read above.
    * - op-amp 1 in-band sequence
@@ -66,8 +67,8 @@ from another run.
        power.
    * - op-amp 1 folded sequence
      - the lowest input noise density from 100 kHz to 1 MHz of op-amp 1 alone
-       (benches/model_blocks.sp), times pi/2 of the loop's unity-gain frequency in p2 at 0.9 V
-       (int1_loop).
+       (benches/model_blocks.sp), integrated over a noise bandwidth of pi/2 times the loop's
+       unity-gain frequency in p2 at 0.9 V (int1_loop).
 
 ngspice has no periodic noise analysis, so both op-amp sequences are estimates from .noise,
 and the folded one assumes a one-pole closed loop. ``model/budget.py`` prints the in-band
