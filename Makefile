@@ -10,6 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all tools test unit signoff pending mod bench layout crossings phases-equal clean
+.PHONY: dec-sim dec-flow
 
 all: test
 
@@ -73,8 +74,29 @@ crossings: tools layout
 		ota1_drive ota1_noise en_off_on mod -j $(JOBS) > build/crossings.log 2>&1 || status=$$?; \
 	cat build/crossings.log; exit $$status
 
+# the decimator's self-checking bench in icarus, and its stock ORFS flow to a routed, timed layout
+dec-sim: tools
+	$(SIGNOFF) sim $(CONFIG) dec_sim
+
+dec-flow: tools
+	$(SIGNOFF) sim $(CONFIG) dec_flow
+
 clean:
 	rm -rf build
+
+# matplotlib for the datasheet's plots, in a venv of the build
+PLOT_PYTHON := build/venv/bin/python
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet matplotlib
+
+# dc transfer and inl of the model and the decimator from 0.4 to 1.4 V, with the model's
+# parameters from its bench at tt; outside ci, the result is kept in the datasheet
+.PHONY: dc-transfer
+dc-transfer: tools $(PLOT_PYTHON)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	$(PLOT_PYTHON) scripts/dc_transfer.py --params build/signoff/abbdsm.sim.model/spec/model/tt/model.params \
+		--points 101 --plot doc/dc_transfer.png
 
 .PHONY: model
 # the model bench at one corner: make model CORNER=ss_hot
