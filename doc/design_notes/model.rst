@@ -220,3 +220,9 @@ with that fault alone in a scratch configuration, the model gave 83.02, 82.13, 8
 82.20 dB at tt, ss_cold, ss_hot and ff_hot, and the sndr row failed. The second half of that
 check, the rerun of the specification's rows on the clean copy, was stopped before it ended,
 since it runs every modulator bench; the clean figures above are from the runs named there.
+
+The comparator bench was changed on the main line after these runs, to read the trip points
+after a forced 0 and after a forced 1. With it, on commit 60c979c, the model bench gave
+89.23 dB at tt (hysteresis -1.0 mV) and 88.86 dB at ss_hot (trip point -0.39 mV), and the
+decision-time part no longer failed there. ss_cold and ff_hot and the agree bench were not
+run again with it.
