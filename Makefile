@@ -97,3 +97,8 @@ dc-transfer: tools $(PLOT_PYTHON)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(PLOT_PYTHON) scripts/dc_transfer.py --params build/signoff/abbdsm.sim.model/spec/model/tt/model.params \
 		--points 101 --plot doc/dc_transfer.png
+
+.PHONY: model
+# the model bench at one corner: make model CORNER=ss_hot
+model: tools
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
