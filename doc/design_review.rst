@@ -22,8 +22,8 @@ fixed in the plan before the circuits were drawn. No limit was eased.
      - serious
      - Bits are mapped to +1/-1, the tone's bins +-5 are left out, and noise is summed from bin 6
        to 2 kHz (95.1 dB at 1 mV in the same case).
-     - Not built yet: the model and its SNDR measurement are later work, listed in
-       signoff/pending (row sndr).
+     - tests/test_sndr.py runs the ideal loop at 0, 1 and 2 mV of input offset and fails 0/1
+       bits that are not mapped; the model bench (row sndr) uses the same measurement.
    * - R2
      - The drive bench held out at 0.9 V with integrator 1 in reset, which ties inn to out while
        inp is at 0.5 V. The op-amp then sinks in every state, so the sourcing figure never
@@ -107,7 +107,8 @@ fixed in the plan before the circuits were drawn. No limit was eased.
      - minor
      - The budget was corrected to 11.4 uV (86.8 dB) at the worst corner, and the area to
        include the Miller capacitor.
-     - Not built yet: the model's sndr row, listed in signoff/pending.
+     - The model bench prints the budget at each corner beside sndr_db (model/budget.py,
+       tests/test_budget.py), with kT/C from the capacitors read at that corner.
 
 Found sound in the same review: charge signs, DAC polarity and the negative feedback, the noise
 transfer function (1 - z^-1)^2, the swings and the density while y2 clips, the 22-bit sinc3, the

@@ -3,7 +3,8 @@
 abbdsm is a second-order, single-bit switched-capacitor delta-sigma modulator for the
 housekeeping ADC of a SKY130 power-management chip, on sky130A 1.8 V devices. It takes a
 single-ended input of 0.4 to 1.4 V and gives a 1-bit stream of density (vin - 0.4 V)/1.0 V at a
-1 MHz clock, aiming at 84 dB SNDR in a 2 kHz band. A sinc3 decimator by 128 will follow.
+1 MHz clock, for 84 dB SNDR in a 2 kHz band. A sinc3 decimator by 128 turns the stream into
+16-bit words at 7.8125 kS/s. The reference manual is doc/datasheet.rst.
 
 Two non-inverting integrators sample against 0.9 V onto a 0.5 V virtual ground. Each op-amp is
 a two-stage Miller amplifier whose PMOS input pair drives a class-AB common-source output. A
@@ -28,6 +29,8 @@ op-amp 1's flicker noise stays under 5 uV in the band.
    clk, en --->| phases                                                          |<----+ d
                +-----------------------------------------------------------------+
    ibias ----->| bias |---> ib1 (5 uA), ib2 (2.5 uA)
+
+   bs, clk, en --> sinc3 (vddd) --> dout[15:0], dvalid
 ```
 
 The loop is `y1 += (vin - vdac)/4`, `y2 += (y1 - vcm)/4 - (vdac - vcm)/8`, `d = y2 > vcm`,
@@ -114,8 +117,10 @@ their place. `klayout -zz -r layout/plot_integ.py`, run after `make layout`, dra
 
 The project needs these tools on the machine: `signoff`, the project's sign-off command (its
 last line is the verdict, and only SIGNOFF PASS is signed off), ngspice, Python 3 and the
-sky130A kit under `$PDK_ROOT`, and Magic, netgen and KLayout for the layouts. `scripts/tools.sh`
-installs what Debian can give and stops if signoff, a layout tool or the kit is missing. Two
+sky130A kit under `$PDK_ROOT`, Magic, netgen and KLayout for the layouts, xschem for the top
+schematic, Icarus Verilog for the model and the decimator, and Yosys, OpenROAD and the stock
+OpenROAD flow scripts under `$FLOW_HOME` for the decimator's flow. `scripts/tools.sh` installs
+what Debian can give (ngspice, Icarus Verilog) and stops if anything else is missing. Two
 commands do the rest:
 
 ```
@@ -124,8 +129,11 @@ make test             # unit tests, the layouts, signoff run on every configurat
 ```
 
 `make bench BENCH=int1_loop CORNER=ss_cold` runs one bench at one corner while designing, and
-`make layout` builds the drawn cells alone. `make crossings` runs the shortest bench of each
-block and the modulator at the five crossings (about 100 minutes of CPU, outside CI), and
+`make layout` builds the drawn cells alone. `make schematic` netlists the xschem top level,
+which a unit test compares with cells/abbdsm.spice. `make model` runs the model bench at
+`CORNER`, `make dec-sim` the decimator's bench and `make dec-flow` its flow. Outside CI,
+`make crossings` runs the shortest bench of each block and the modulator at the five crossings
+(about 100 minutes of CPU), `make dc-transfer` the model and the decimator from 0.4 to 1.4 V, and
 `make phases-equal` shows with netgen that the hand-written phase generator has the devices,
 nets and sizes of the generated netlist it replaced.
 CI runs `.ci/run`, which calls `make test`. SIGNOFF FAIL fails it, and SIGNOFF OPEN passes it
@@ -144,6 +152,9 @@ while every failure stands in `signoff/pending`.
 | clk | input | 1 MHz, 50 %: p1 while high, p2 while low |
 | en | input | low: op-amps and bias off, clocks stopped, integrators in reset, bs low |
 | bs | output | bitstream, read at the falling edge of clk |
+| vddd, vssd | supply | 1.8 V, decimator |
+| dout[15:0] | output | decimator word, offset binary, vin = 0.4 V + 1.0 V x dout/65536 |
+| dvalid | output | high for one clk period with each word |
 
 After en rises, the integrators stay in reset until the second rising edge of clk, so that the
 op-amps wake with their summing nodes held at vgnd. The first p1 starts at that edge. Through
@@ -157,15 +168,18 @@ however short, clears the whole wake sequence. Hold en low until vdda is within 
 | folder | contents |
 |---|---|
 | cells/ | one block a file: ota, integ1, integ2, cmp, phases, bias and the top level abbdsm |
+| xschem/ | the top level drawn in xschem, with a symbol for each block |
 | layout/ | Magic Tcl scripts of the drawn cells, and their plot scripts |
+| model/ | the real-number SystemVerilog model, its block simulations, noise budget and benches |
+| rtl/ | the sinc3 decimator |
+| flow/ | the decimator's flow configuration and constraints |
 | crossings/ | the configuration of the five crossings, run by `make crossings` |
-| scripts/ | the tool check, and the netlist flattener behind `make phases-equal` |
-| benches/ | ngspice decks, one a bench |
-| meas/ | measurement code run after the decks: weighted mean, drive ratio, settling time, noise contributors, wake figures |
-| tests/ | unit tests of meas/, with their inputs in tests/cases/ |
+| scripts/ | the tool check, the decimator's bench and flow scripts, the DC transfer, the datasheet table and area estimate, and the netlist flattener behind `make phases-equal` |
+| benches/ | ngspice decks, one a bench, and the Icarus benches |
+| meas/ | measurement code run after the decks: weighted mean, SNDR, drive ratio, settling time, noise contributors, wake figures |
+| tests/ | unit tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | the design review, the design notes, the crossings record and the layout plots |
-
+| doc/ | the datasheet, the decimator, the design review, the design notes, the crossings record and the plots |
 
 ## Run time
 
