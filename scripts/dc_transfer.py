@@ -74,9 +74,10 @@ def plot(rows, low, high, path):
     upper.plot([row[0] for row in rows], [row[1] for row in rows], ".-")
     upper.set_ylabel("dout")
     upper.grid(True)
-    lower.plot([row[0] for row in rows], [row[3] for row in rows], ".-")
-    lower.axvspan(low, high, color="0.9", zorder=0)
-    lower.set_ylabel("INL (LSB)")
+    inside = [row for row in rows if low <= row[0] <= high]
+    lower.plot([row[0] for row in inside], [row[3] for row in inside], ".-")
+    lower.set_xlim(upper.get_xlim())
+    lower.set_ylabel(f"INL from {low} to {high} V (LSB)")
     lower.set_xlabel("vin (V)")
     lower.grid(True)
     figure.tight_layout()
