@@ -196,6 +196,13 @@ of the clocked circuit is an estimate from .noise. noise_ota1 is the input-refer
 op-amp 1 from 92 Hz to 2 kHz, from a .noise analysis of integ1 frozen in p2 with out held at
 0.9 V by a DC-only path and ib from the bias block.
 
+.. figure:: weighted_mean.png
+
+   Triangular-weighted mean of the bitstream against DC input, on transistors at tt (integrators
+   extracted, cmp, phases and bias from their netlists), at the five inputs of function_tt. Made
+   by ``doc/plots/weighted_mean.py`` from the mod bench's runs in the CI run of commit 981333f.
+   The largest error from (vin - 0.4 V)/1.0 V is 0.0022, at 1.15 V.
+
 .. figure:: int1_loop.png
 
    Loop gain and phase of integrator 1, extracted, at tt, frozen in p2 with out at 0.9 V and
@@ -210,6 +217,168 @@ op-amp 1 from 92 Hz to 2 kHz, from a .noise analysis of integ1 frozen in p2 with
    rising step (vin 1.4 V, d = 0) and a falling one (vin 0.4 V, d = 1). The error is taken from
    the output 5 us into a held p2. Run: ``signoff sim signoff/abbdsm.toml int1_settle --corner
    tt`` at commit 2590a6c, whose figures at tt equal those of the CI run of commit 3456262.
+
+Signal to noise and distortion
+------------------------------
+
+The SNDR is a figure of the model, model/abbdsm.sv, whose parameters come from block
+simulations at each corner: the capacitor ratios and parasitic capacitances read from the
+extracted integrators, each op-amp's input error against its output over the whole swing, the
+settling error of integrator 1, the comparator's trip point and hysteresis, and kT/C and op-amp 1
+noise as seeded sequences. The op-amp noise is an estimate from .noise, in band from op-amp 1's
+noise bench and the white floor folded by the loop bandwidth. The input is a coherent sine of
+-3 dBFS near 500 Hz, and the record is 2^16 bits after 1,024. The bits are mapped to +1 and -1
+under a 4-term Blackman-Harris window, the tone takes its bin and five bins either side, and
+noise and distortion are summed from bin 6 to 2 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - kT/C
+     - op-amp 1, in band
+     - op-amp 1, folded
+     - quantisation
+     - budget total
+     - budget SNDR
+     - model SNDR
+   * - tt
+     - 5.61 uV
+     - 3.35 uV
+     - 4.55 uV
+     - 4.56 uV
+     - 9.18 uV
+     - 88.7 dB
+     - 89.2 dB
+   * - ss_cold
+     - 4.66 uV
+     - 2.96 uV
+     - 3.88 uV
+     - 4.56 uV
+     - 8.14 uV
+     - 89.8 dB
+     - 90.7 dB
+   * - ss_hot
+     - 5.77 uV
+     - 3.51 uV
+     - 4.69 uV
+     - 4.56 uV
+     - 9.40 uV
+     - 88.5 dB
+     - 88.9 dB
+   * - ff_hot
+     - 6.52 uV
+     - 3.61 uV
+     - 5.05 uV
+     - 4.56 uV
+     - 10.09 uV
+     - 87.9 dB
+     - 88.3 dB
+
+The budget columns are the in-band error at the input, printed by the model bench from the
+corner's capacitors and .noise figures and the ideal loop's quantisation noise (model/budget.py).
+84 dB allows 15.8 uV. The worst corner, ff_hot, gives 88.3 dB against the specification's 84 dB.
+The 90 dB stretch figure is met at ss_cold only. Without its noise sequences the model gives 92.8
+to 94.9 dB, and the ideal loop 94.8 dB, so kT/C on Cs1 and op-amp 1 noise set the figure. The
+figures come from the model bench in the CI run of commit 981333f.
+
+.. figure:: spectrum.png
+
+   Output spectrum of the model at ff_hot, the worst corner, -3 dBFS near 500 Hz, 2^16 bits
+   under a 4-term Blackman-Harris window, in dB against a full-scale sine. Made by
+   ``doc/plots/spectrum.py`` from the model bench's bitstream of the CI run of commit 981333f.
+
+Model and transistors
+---------------------
+
+At each corner and at 0.65, 0.9 and 1.15 V DC, the transistor modulator (the mod bench's deck)
+and the model with that corner's parameters run from en low through the same wake. Both are
+weighted as the mod bench weighs them, a triangular-weighted mean of bits 33 to 160, and the
+agree bench prints the difference of the two means. The model runs without its noise
+sequences here, because the transistor run is noiseless.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.65 V
+     - 0.9 V
+     - 1.15 V
+   * - tt
+     - 0.00024
+     - 0.00048
+     - 0.00072
+   * - ss_cold
+     - 0.00024
+     - 0.00024
+     - 0.00024
+   * - ss_hot
+     - 0.00024
+     - 0.00024
+     - 0
+   * - ff_hot
+     - 0.00048
+     - 0.00096
+     - 0.00168
+
+The specification allows 0.005 at each point. The figures come from the agree bench in the CI
+run of commit 981333f. The triangular weights add up to 4160, so a weighted mean moves in steps
+of 0.00024 (a bit at the middle of the window weighs 0.0154), and most points differ by one to
+four such steps. The largest, at ff_hot and 1.15 V, follows op-amp 1's offset of 4.3 mV there, which
+the model takes from its transfer curve.
+
+DC transfer
+-----------
+
+.. figure:: dc_transfer.png
+
+   DC transfer of the model and the decimator at tt, and its integral nonlinearity against the
+   best straight line from 0.45 to 1.35 V, in LSB of 16 bits. Each point is the mean of 16
+   words after 4, at 101 inputs from 0.4 to 1.4 V. Made by ``make dc-transfer`` at commit
+   6af4509 (the model's parameters from its bench at tt, extracted integrators). The INL is at
+   most 0.18 LSB, the gain 0.99978, and the offset about -86 LSB (-1.3 mV), from op-amp 1's
+   offset. At 0.4 V the word clamps at 0, and at 1.4 V it is 9 LSB under the line. The model
+   leaves out switch charge injection, slewing and integrator 2's settling, so this curve shows
+   the loop and the decimator, not every nonlinearity of the transistors.
+
+Decimator
+---------
+
+The sinc3 decimator (rtl/sinc3.sv) is described in doc/decimator.rst. Its self-checking bench
+runs it in Icarus on the model's stream with default parameters and compares every word with
+its own reference arithmetic. The flow takes it through the stock OpenROAD flow on
+sky130_fd_sc_hd at 1 MHz and times the routed layout at a slow and a fast corner with a 5 %
+derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row and limit
+   * - words compared
+     - 174
+     - dec_words, at least 100
+   * - words that differ from the reference
+     - 0
+     - dec_mismatches, at most 0
+   * - unknown bits on dout and dvalid after reset
+     - 0
+     - dec_reset_unknown, at most 0
+   * - worst slack, slow corner
+     - 0.3605 ns
+     - dec_slack_slow, at least 0
+   * - worst slack, fast corner
+     - 0.1159 ns
+     - dec_slack_fast, at least 0
+   * - detailed-routing violations
+     - 0
+     - dec_route_violations, at most 0
+
+The figures come from the dec_sim and dec_flow benches in the CI run of commit 981333f. The
+kit has no Liberty file of the cells at 1.62 V or 1.98 V, so the slow corner is ss at 1.60 V
+(-40 C and 100 C) and the fast corner ff at 1.95 V and -40 C, the nearest that it has. The
+flow placed 961 cells, 161 of them flip-flops.
 
 Area
 ----
@@ -246,6 +415,9 @@ of the kit's sky130_fd_sc_hd__inv_1 over its device area, at half that cell's de
    * - modulator blocks
      - about 50,000 um2
      - sum, without the wiring between the blocks
+   * - sinc3
+     - 31,881 um2 core (33,544 um2 die)
+     - routed by the decimator's flow at 35 % utilisation
 
 .. figure:: integ1_layout.png
 

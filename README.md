@@ -38,12 +38,14 @@ with `vdac` = 1.4 V when d = 1 and 0.4 V otherwise.
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 3456262 on a clean clone with an empty HOME
-(ngspice 45, sky130A). integ1 and integ2 are simulated from their drawn layouts, extracted with
-capacitance only. The comparator, the phase generator and the bias block are not drawn yet and
-are simulated from their netlists, with junction areas and estimated wire loads. The offset row
-is simulated on the schematic, as the specification asks. Each figure is the worst of the four
-corners.
+The figures below come from the `.ci/run` of commit 981333f on a clean clone with an empty HOME
+(ngspice 45, sky130A, Icarus Verilog 13). integ1 and integ2 are simulated from their drawn
+layouts, extracted with capacitance only. The comparator, the phase generator and the bias
+block are not drawn and are simulated from their netlists, with junction areas and estimated
+wire loads, which is why signoff labels every row "on the schematic". The view column names the
+netlist of the block that each row judges. The two offset rows are simulated on the schematic,
+as the specification asks. The SNDR is a figure of the model, whose parameters come from block
+simulations at the same corner. Each figure is the worst of the four corners.
 
 | row | specification | figure | worst at | view |
 |---|---|---|---|---|
@@ -53,35 +55,68 @@ corners.
 | peak_source, sourced peak over quiescent | at least 5 | 30.1 | ss_hot | extracted |
 | peak_sink, sunk peak over quiescent | at least 5 | 6.89 | ff_hot | extracted |
 | offset_sigma, op-amp 1, 40 samples at tt | at most 2 mV | 1.25 mV | tt | schematic |
-| dc_115, weighted mean at 1.15 V | 0.73 to 0.77 | 0.7445 to 0.7488 | ff_hot | extracted |
-| function_tt, error of the weighted mean, 5 inputs | at most 0.02 | 0.0022 | tt, 1.15 V | extracted |
-| function_corners, error, 3 inputs | at most 0.02 | 0.0055 | ff_hot, 1.15 V | extracted |
-| current, analog supply at tt | at most 250 uA | 97.2 uA | tt, 0.45 V | extracted |
+| dc_115, weighted mean at 1.15 V | 0.73 to 0.77 | 0.7445 to 0.7488 | ff_hot | modulator |
+| sndr, -3 dBFS near 500 Hz, 2 kHz band | at least 84 dB | 88.3 dB | ff_hot | model |
+| current, analog supply at tt | at most 250 uA | 97.2 uA | tt, 0.45 V | modulator |
+| function_tt, error of the weighted mean, 5 inputs | at most 0.02 | 0.0022 | tt, 1.15 V | modulator |
+| function_corners, error, 3 inputs | at most 0.02 | 0.0055 | ff_hot, 1.15 V | modulator |
+| agreement, model against transistors, 3 inputs | at most 0.005 | 0.0017 | ff_hot, 1.15 V | model and modulator |
+| dec_mismatches, decimator words that differ from the reference | 0 | 0 of 174 | | RTL |
+| dec_words, words compared | at least 100 | 174 | | RTL |
+| dec_reset_unknown, unknown output bits after reset | 0 | 0 | | RTL |
+| dec_slack_slow, worst slack, slow, 5 % derate | at least 0 ns | 0.361 ns | | routed |
+| dec_slack_fast, worst slack, fast, 5 % derate | at least 0 ns | 0.116 ns | | routed |
+| dec_route_violations | 0 | 0 | | routed |
 | stack_headroom, class-AB PMOS stack sink Vds (own row) | at least 100 mV | 471 mV | ss_cold | extracted |
 | switch_tau, (Ron + 1 kohm) x Cs1 (own row) | at most 40 ns | 11.3 ns | ss_cold | extracted |
 | noise_ota1, op-amp 1 input noise, 92 Hz to 2 kHz (own row) | at most 5 uV | 3.61 uV | ff_hot | extracted |
-| wake1_first_p1, en rising to the first p1 (own row) | 1.0 to 2.03 periods | 1.1016 to 1.1035 | ss_hot | extracted |
-| wake2_first_p1, the same after a short en low pulse (own row) | 1.0 to 2.03 periods | 1.7016 to 1.7035 | ss_hot | extracted |
-| wake_y1_start, y1 from vcm after the first p1 (own row) | at most 5 mV | 1.54 mV | ss_hot | extracted |
-| wake_y2_start, y2 from vcm after the first p1 (own row) | at most 5 mV | 0.95 mV | ff_hot | extracted |
-| bs_en_low, bitstream while en is low (own row) | at most 0.1 V | 0.0007 V | ss_cold | extracted |
+| wake1_first_p1, en rising to the first p1 (own row) | 1.0 to 2.03 periods | 1.1016 to 1.1035 | ss_hot | modulator |
+| wake2_first_p1, the same after a short en low pulse (own row) | 1.0 to 2.03 periods | 1.7016 to 1.7035 | ss_hot | modulator |
+| wake_y1_start, y1 from vcm after the first p1 (own row) | at most 5 mV | 1.54 mV | ss_hot | modulator |
+| wake_y2_start, y2 from vcm after the first p1 (own row) | at most 5 mV | 0.95 mV | ff_hot | modulator |
+| bs_en_low, bitstream while en is low (own row) | at most 0.1 V | 0.0007 V | ss_cold | modulator |
+| cmp_decide_time, decision at 1 mV overdrive (own row) | at most 20 ns | 8.67 ns | ss_cold | schematic |
+| cmp_trip_sigma, comparator trip point, 20 samples at tt (own row) | at most 20 mV | 69.3 mV, missed | tt | schematic |
+| sndr_stretch | at least 90 dB | 88.3 dB, missed | ff_hot | model |
 | offset_sigma_stretch | at most 1.2 mV | 1.25 mV, missed | tt | schematic |
 
 The drive ratios divide the peak output current by the whole supply current of op-amp 1 at
 rest (59 uA at tt), not by the output stage's quiescent current alone (about 24 uA), so they
 are the harder figures. The noise figure is a .noise estimate of op-amp 1 with integrator 1
 frozen in p2, since ngspice has no periodic noise analysis and its devices are silent in
-transient. The planted faults are caught: a wake latch clocked like its neighbour moves the
-first p1 to 0.10 periods after en at every corner, and a metal3 track set too close to the MIM
-units fails Magic's DRC.
+transient, and the model's noise sequences are sized from the same kind of estimate.
+
+The four planted faults are caught. A third Cs2 unit in integrator 2, drawn and in its
+schematic, moves a2 to 3/8, and the model's SNDR falls to 81.4 to 82.1 dB at the four corners.
+A wake latch clocked like its neighbour moves the first p1 to 0.10 periods after en at every
+corner. A metal3 track set too close to the MIM units fails Magic's DRC. The decimator with its
+clamp left out gives 9 words that differ from the reference.
+
+The comparator's trip point spreads far more than the plan allows, and its row stands open in
+`signoff/pending`. A larger input pair brought the spread within the row in a scratch bench but
+made the decisions depend on the kick into y2, so it was not adopted (see the design note on
+comparator offset). No row runs the whole modulator with mismatch.
 
 The shortest bench of each block and the modulator at 0.45 and 1.35 V were also run at the
 five crossings of process, supply, temperature and passives, outside CI, with every row met
-(`make crossings`, recorded in doc/crossings.rst).
+(`make crossings`, recorded in doc/crossings.rst). The model, the decimator and the comparator
+bench were not run at the crossings.
 
-Not built yet, and listed in `signoff/pending`: the model and its SNDR and agreement rows, the
-decimator and its rows, the top-level schematic, and the planted faults of the model and the
-logic.
+## Model and decimator
+
+The model (model/abbdsm.sv) is the loop's difference equations in real numbers, one update a
+clock period. Each integrator keeps the charge on its summing node through the measured input
+error of its op-amp against its output, which carries the finite and varying gain, the offset
+and the output swing. The model bench runs the block simulations at the corner through the
+extracted integrators, writes the parameters, prints the noise budget and runs the model in
+Icarus for 2^16 bits. Its design note lists each parameter's source and what the model leaves
+out. The agree bench runs the modulator bench's deck and the model at 0.65, 0.9 and 1.15 V and
+compares their weighted means. The decimator is described in doc/decimator.rst.
+
+`make dc-transfer` runs the model with its parameters from the model bench at tt and the
+decimator at 101 inputs from 0.4 to 1.4 V. At commit 6af4509 it gave an INL of at most 0.18 LSB
+of 16 bits from 0.45 to 1.35 V, a gain of 0.99978 and an offset of about -86 LSB (model, with
+extracted integrators). The curve is in the datasheet.
 
 ## Layout
 
@@ -185,13 +220,25 @@ however short, clears the whole wake sequence. Hold en low until vdda is within 
 
 The modulator bench runs with a 1 ns maximum time step at reltol 1e-4, since at the default
 reltol the wake latches were lost in some runs (see the design note on simulation accuracy).
-One modulator run (162 us at one DC input, integrators extracted) took 855 s of CPU at tt,
-v_in = 1.15 V, in a scratch copy of the bench with these settings. The wake bench runs at a
-0.2 ns step and took about 100 s.
+In the `.ci/run` of commit 981333f one modulator run (162 us at one DC input, integrators
+extracted) took 10 to 13 minutes, and the comparator bench, which runs the phase generator for
+about 110 us at the same settings, 3 to 3.6 minutes. These times run from the first file of
+each run's folder to its last, and each run is one process on one core.
 
-The whole `.ci/run` of commit 3456262 on a clean clone with an empty HOME took 29 min 26 s on
-8 cores. Almost all of it is the modulator configuration, whose rows took 1628 s: 14 modulator
-runs of about 800 to 860 s of CPU each (the figure of the scratch runs at these settings), which
-signoff runs side by side, with the wake, loop, settling, drive, noise and offset benches
-beside them. Its planted fault took 102 s. The layouts, both integrator configurations and the
-unit tests took the rest, well under two minutes.
+That CI run took 86 min 42 s on 8 cores, and CI's aim of 30 minutes is not met. The modulator
+configuration's rows took 4106 s, and its runs added up to about 535 minutes:
+
+| bench | runs | minutes, all runs | longest run |
+|---|---|---|---|
+| agree | 12 | 229 | 20.1 |
+| mod | 14 | 169 | 13.2 |
+| cmp_decide | 24 | 84 | 3.6 |
+| model | 4 | 36 | 10.7 |
+| the other eleven | 74 | 16 | 3.5 |
+
+Each agree run simulates the transistor modulator and then the model's block benches, so it
+takes longer than a mod run, and the twelve of them are 43 % of the total. The comparator bench
+is long because it clocks the comparator with the whole phase generator. The planted faults
+took 1060 s after the rows, most of it the model bench at four corners on the patched
+integrator 2, and the unit tests, the layouts and both integrator configurations took about two
+minutes.
