@@ -51,3 +51,27 @@ forced decision, gave a trip-point sigma of 69 mV over its 20 fixed-seed samples
 7.8 mV, from -133 to +142 mV), and the trip-point row stays open in signoff/pending. A pair large enough for the offset needs the kick on
 y2 dealt with first, for example by neutralising capacitors cross-coupled from each drain to the
 other gate, or by a preamplifier. Neither has been tried.
+
+Two smaller pairs were then tried in the same two benches, the phases-clocked one at tt without
+mismatch for the order of decisions (test levels 1 mV apart from -2 to 13 mV about vcm, each
+after a forced 0 and after a forced 1) and the scratch one for the spread (12 fixed-seed samples
+at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - input pair
+     - decisions with the phase generator, tt
+     - trip sigma, scratch bench
+   * - 2/1 um
+     - not monotonic: 1 at 2 and 3 mV, 0 from 4 to 6 mV, 1 from 7 mV on
+     - 8.1 mV (mean 17 mV)
+   * - 1/1 um
+     - monotonic: 1 from 2 mV on after a 0, from 3 mV on after a 1
+     - 9.7 mV (mean 38 mV)
+
+The 1/1 um pair is the candidate. Its spread in the scratch bench is within the row, and its
+decisions keep their order at tt. The scratch bench clocks the comparator alone from an ideal
+source and gave the first pair a sigma of 88 mV and toggling decisions, so its means are not
+taken as the comparator's. Before it is adopted, the 1/1 um pair needs the comparator bench with
+its 20 samples and four corners, and the modulator's benches at every corner, which were not run.
