@@ -118,7 +118,10 @@ meas tran t_p1_up when v(p1)=$&half rise=7
 meas tran t_d_up when v(d)=$&half rise=1 from=$&t_p1_up
 meas tran t_p1_down when v(p1)=$&half rise=9
 meas tran t_d_down when v(d)=$&half fall=1 from=$&t_p1_down
-if t_d_up > 0 & t_d_down > 0
+* a decision later than 400 ns belongs to a later period, so it counts as none
+let late_up = t_p1_up + 400n
+let late_down = t_p1_down + 400n
+if t_d_up > 0 & t_d_down > 0 & t_d_up < late_up & t_d_down < late_down
   let settled_up = t_d_up + 20n
   let settled_down = t_d_down + 20n
   meas tran d_low_after_up min v(d) from=$&settled_up to=9u
@@ -129,13 +132,13 @@ if t_d_up > 0 & t_d_down > 0
   if t_fall_ns > t_rise_ns
     let t_decide_ns = t_fall_ns
   end
-  if d_low_after_up < $&half | d_high_after_down > $&half | t_decide_ns > 400
-    echo "no decision time: d went back within the period, or came after 400 ns"
+  if d_low_after_up < $&half | d_high_after_down > $&half
+    echo "no decision time: d went back within the period"
   else
     print t_rise_ns t_fall_ns t_decide_ns
   end
 else
-  echo "no decision time: no decision at 1 mV overdrive"
+  echo "no decision time: no decision within 400 ns at 1 mV overdrive"
 end
 .endc
 .end
