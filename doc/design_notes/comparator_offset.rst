@@ -70,8 +70,12 @@ at tt):
      - monotonic: 1 from 2 mV on after a 0, from 3 mV on after a 1
      - 9.7 mV (mean 38 mV)
 
-The 1/1 um pair is the candidate. Its spread in the scratch bench is within the row, and its
-decisions keep their order at tt. The scratch bench clocks the comparator alone from an ideal
-source and gave the first pair a sigma of 88 mV and toggling decisions, so its means are not
-taken as the comparator's. Before it is adopted, the 1/1 um pair needs the comparator bench with
-its 20 samples and four corners, and the modulator's benches at every corner, which were not run.
+The 1/1 um pair was then run in the comparator bench at commit c9f58ed, in a scratch copy, with
+its 20 samples and four corners. Its trip-point sigma is 6.3 mV over the 20 samples (mean
+2.3 mV), within the row. Its decisions at 1 mV of overdrive are not. At tt without mismatch the
+test level 1 mV over the trip point after a 0 gave no decision in its own period, and 8 of the
+20 samples missed a decision the same way. At ss_cold, ss_hot and ff_hot the decisions came in
+2.5 to 6.1 ns, and at ss_hot the trip points after a 0 and after a 1 were 3 mV apart. One
+modulator run with it at ss_cold and 1.35 V gave a weighted mean of 0.950 (err 0). The pair is
+not adopted. The scratch bench that clocks the comparator alone gave the first pair a sigma of
+88 mV and toggling decisions, so its means are not taken as the comparator's.

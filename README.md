@@ -94,10 +94,10 @@ clamp left out gives 9 words that differ from the reference.
 
 The comparator's trip point spreads far more than the plan allows, and its row stands open in
 `signoff/pending`. Larger input pairs of 2/2 and 2/1 um brought the spread within the row in a
-scratch bench but made the decisions depend on the kick into y2. A 1/1 um pair kept its
-decisions in order at tt and is the candidate, but it has not been run at the corners or in the
-modulator, so the comparator is unchanged (see the design note on comparator offset). No row
-runs the whole modulator with mismatch.
+scratch bench but made the decisions depend on the kick into y2. A 1/1 um pair gave 6.3 mV in
+the comparator bench, but missed decisions at 1 mV of overdrive at tt, so the comparator is
+unchanged (see the design note on comparator offset). No row runs the whole modulator with
+mismatch.
 
 The shortest bench of each block and the modulator at 0.45 and 1.35 V were also run at the
 five crossings of process, supply, temperature and passives, outside CI, with every row met
