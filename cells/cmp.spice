@@ -1,10 +1,21 @@
 .subckt cmp inp inn clk rstb d db vdda vssa
 
-* tail and input pair
-* the tail is long so that midp and midn fall over a few ns, which lets the kick on inp settle through the op-amp output before the latch decides
-xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow tail, kick settles before the decision
-xinp midp inp tail vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum pair, least gate charge
-xinn midn inn tail vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xinp
+* preamplifier
+* the latch's own offset is tens of millivolts, and a larger latch pair kicks y2 harder than vcm, so a
+* continuous-time stage with equal loads on both sides sets the offset and takes the kick instead
+* the tail resistor makes about 4 uA from the source voltage, and the loads at 3 times it drop 1.5 times
+* that voltage, so the gain, about 10, and the output level track over corners
+xpa_inp pa_n inp pa_s vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.3 as=2.3 pd=17 ps=17 $ 8 um2 for offset, weak inversion for gain
+xpa_inn pa_p inn pa_s vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.3 as=2.3 pd=17 ps=17 $ matches xpa_inp
+xpa_rlp vdda pa_n vssa sky130_fd_pr__res_high_po w=0.35 l=270 $ about 270 kohm
+xpa_rln vdda pa_p vssa sky130_fd_pr__res_high_po w=0.35 l=270 $ matches xpa_rlp
+xpa_rt pa_s pa_off vssa sky130_fd_pr__res_high_po w=0.35 l=90 $ about 90 kohm
+xpa_off pa_off rstb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no current while the comparator is cleared
+
+* tail and latch input pair
+xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow tail
+xinp midp pa_p tail vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, offset divided by the preamplifier's gain
+xinn midn pa_n tail vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xinp
 
 * cross-coupled pair
 xlatnp outp outn midp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration, wider was slower

@@ -9,8 +9,8 @@ decimator by 128 turns the stream into 16-bit words at 7.8125 kS/s.
 
 Two integrators with MIM capacitors and transmission-gate switches sample the input against
 0.9 V onto a 0.5 V virtual ground, which keeps the op-amps' PMOS input pairs saturated at the slow
-and cold corner. A StrongARM comparator with an SR latch decides the bit at each rising edge of
-clk, and a phase generator makes the non-overlapping phases and the DAC selects from clk and the
+and cold corner. A resistor-loaded preamplifier and a StrongARM comparator with an SR latch
+decide the bit at each rising edge of clk, and a phase generator makes the non-overlapping phases and the DAC selects from clk and the
 bit.
 
 Pins
@@ -169,7 +169,9 @@ Blocks
        set by a floating control pair and diode-connected replica stacks, 30 x 30 um MIM Miller
        capacitor with a high-resistance poly nulling resistor
    * - cmp
-     - StrongARM comparator (NMOS pair) and NAND SR latch, cleared in reset
+     - preamplifier (nfet_01v8_lvt pair, 8/1 um, with res_high_po loads of about 270 kohm and
+       a tail of about 90 kohm, about 4 uA, gain about 10, off while the comparator is cleared), StrongARM
+       comparator (NMOS pair) and NAND SR latch, cleared in reset
    * - phases
      - non-overlapping p1 and p2, early p1e, DAC selects p2p and p2n, all with complements, and
        the wake sequence from en
@@ -386,10 +388,13 @@ Area
 integ1 and integ2 are drawn, and their areas are the lvs figures (integ1.area_um2 and
 integ2.area_um2) of the CI run of commit 3456262. cmp, phases and bias are not drawn. Their areas
 are estimates from their devices, made by ``python3 scripts/area_estimate.py``. Each transistor
-counts as W x (L + 0.58 um), and each MIM capacitor and resistor as W x L. The sum is multiplied
-by a layout factor. For bias it is 2.63, the drawn area of the op-amp (73.5 x 94.7 um) over its
-own device area. For cmp and phases, whose devices are near minimum size, it is 6.23, the area
-of the kit's sky130_fd_sc_hd__inv_1 over its device area, at half that cell's density.
+counts as W x (L + 0.58 um), and each MIM capacitor as W x L. The sum is multiplied by a layout
+factor. For bias it is 2.63, the drawn area of the op-amp (73.5 x 94.7 um) over its own device
+area. For cmp and phases, whose devices are near minimum size, it is 6.23, the area of the kit's
+sky130_fd_sc_hd__inv_1 over its device area, at half that cell's density. A res_high_po
+resistor of 0.35 um width is added at 1.16 um2 for each um of its length, the area that the
+kit's Magic generator takes for six 45 um segments with their guard ring (6.2 x 50.8 um); the
+preamplifier's 630 um of resistor is most of the comparator's area.
 
 .. list-table::
    :header-rows: 1
@@ -404,8 +409,8 @@ of the kit's sky130_fd_sc_hd__inv_1 over its device area, at half that cell's de
      - 22,089 um2 (166.6 x 132.6 um)
      - drawn
    * - cmp
-     - 84 um2
-     - estimate, 25 devices
+     - 977 um2
+     - estimate, 31 devices
    * - phases
      - 795 um2
      - estimate, 201 devices
@@ -413,7 +418,7 @@ of the kit's sky130_fd_sc_hd__inv_1 over its device area, at half that cell's de
      - 638 um2
      - estimate, 10 devices
    * - modulator blocks
-     - about 50,000 um2
+     - about 51,000 um2
      - sum, without the wiring between the blocks
    * - sinc3
      - 31,881 um2 core (33,544 um2 die)

@@ -15,6 +15,10 @@ DIFFUSION = 0.58
 # drawn op-amp of layout/ota.tcl
 OTA_DRAWN_UM2 = 73.5 * 94.7
 
+# the kit's Magic generator draws six 45 um segments of res_high_po_0p35 in 6.2 x 50.8 um,
+# guard ring included
+RESISTOR_UM2_PER_UM = 6.16 * 50.82 / (6 * 45)
+
 # sky130_fd_sc_hd__inv_1 is 1.38 x 2.72 um around 1.20 um2 of devices; custom logic is taken at
 # half that density, because it has its own wells, taps and wiring
 LOGIC_FACTOR = 1.38 * 2.72 / ((0.65 + 1.0) * (0.15 + DIFFUSION)) / 0.5
@@ -27,7 +31,8 @@ class AreaError(Exception):
 
 
 def device_area(path, top):
-    """Summed area of the kit devices of one subcircuit, flattened, in um2, and their count."""
+    """Summed area of the kit devices of one subcircuit, flattened, in um2, their count, and the
+    drawn area of its poly resistors in um2."""
     try:
         subcircuits = read(path)
     except OSError as error:
@@ -39,27 +44,32 @@ def device_area(path, top):
         expand(subcircuits, top, {port: port for port in subcircuits[top]["ports"]}, {}, "", lines)
     except (KeyError, ValueError, IndexError) as error:
         raise AreaError(f"{path}: cannot flatten {top} ({error})") from None
-    total, count = 0.0, 0
+    total, count, resistors = 0.0, 0, 0.0
     for line in lines:
         words = line.split()
         if words[0].startswith("c"):
             continue
         settings = dict(word.split("=", 1) for word in words if "=" in word)
         model = next(word for word in words if word.startswith("sky130_fd_pr__"))
-        if not any(kind in model for kind in ("fet", "cap_mim", "res_")):
+        if not any(kind in model for kind in ("fet", "cap_mim", "res_high_po")):
             raise AreaError(f"{path}: {words[0]} is a {model}, which has no area rule here")
         try:
             width, length = float(settings["w"]), float(settings["l"])
         except KeyError:
             raise AreaError(f"{path}: {words[0]} has no w or l") from None
-        total += width * (length + DIFFUSION) if "fet" in model else width * length
+        if "res_high_po" in model:
+            resistors += length * RESISTOR_UM2_PER_UM
+        elif "res_" in model:
+            raise AreaError(f"{path}: {words[0]} is a {model}, which has no area rule here")
+        else:
+            total += width * (length + DIFFUSION) if "fet" in model else width * length
         count += 1
-    return total, count
+    return total, count, resistors
 
 
 def analog_factor(cells):
-    devices, _ = device_area(cells / "ota.spice", "ota")
-    return OTA_DRAWN_UM2 / devices
+    devices, _, resistors = device_area(cells / "ota.spice", "ota")
+    return (OTA_DRAWN_UM2 - resistors) / devices
 
 
 def main(argv=None):
@@ -73,10 +83,11 @@ def main(argv=None):
         print(f"layout factor, logic (kit inverter at half density) = {factors['logic']:.2f}")
         total = 0.0
         for block, kind in BLOCKS.items():
-            devices, count = device_area(cells / f"{block}.spice", block)
-            estimate = devices * factors[kind]
+            devices, count, resistors = device_area(cells / f"{block}.spice", block)
+            estimate = devices * factors[kind] + resistors
             total += estimate
-            print(f"{block}: {count} devices, {devices:.0f} um2 of devices, estimate {estimate:.0f} um2")
+            print(f"{block}: {count} devices, {devices:.0f} um2 of devices and {resistors:.0f} um2 "
+                  f"of resistors, estimate {estimate:.0f} um2")
         print(f"estimated blocks = {total:.0f} um2")
     except AreaError as error:
         print(f"error: {error}", file=sys.stderr)

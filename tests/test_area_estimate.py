@@ -12,12 +12,19 @@ spec.loader.exec_module(area_estimate)
 
 class DeviceArea(unittest.TestCase):
     def test_transistors_and_mim(self):
-        total, count = area_estimate.device_area(CASES, "pair")
+        total, count, resistors = area_estimate.device_area(CASES, "pair")
         self.assertAlmostEqual(total, 2 * 1.58 + 4 * 1.08 + 10 * 5, places=6)
         self.assertEqual(count, 3)
+        self.assertEqual(resistors, 0.0)
+
+    def test_resistor_by_its_length(self):
+        total, count, resistors = area_estimate.device_area(CASES, "load")
+        self.assertAlmostEqual(total, 2 * 1.58, places=6)
+        self.assertAlmostEqual(resistors, 270 * 6.16 * 50.82 / 270, places=6)
+        self.assertEqual(count, 2)
 
     def test_parameters_through_the_hierarchy(self):
-        total, count = area_estimate.device_area(CASES, "units")
+        total, count, _ = area_estimate.device_area(CASES, "units")
         self.assertAlmostEqual(total, 2 * 2 * 0.73, places=6)
         self.assertEqual(count, 2)
 

@@ -46,11 +46,10 @@ after a 1. The larger gate charge kicks y2 through the 2 kohm source while the l
 as much as the overdrive, and vcm, fed through 50 ohm, is hardly kicked at all. The 2/2 um pair
 was not adopted.
 
-The comparator keeps its first input pair. The comparator bench, with each test level after a
-forced decision, gave a trip-point sigma of 69 mV over its 20 fixed-seed samples at tt (mean
-7.8 mV, from -133 to +142 mV), and the trip-point row stays open in signoff/pending. A pair large enough for the offset needs the kick on
-y2 dealt with first, for example by neutralising capacitors cross-coupled from each drain to the
-other gate, or by a preamplifier. Neither has been tried.
+The comparator kept its first input pair for a while. The comparator bench, with each test level
+after a forced decision, gave a trip-point sigma of 69 mV over its 20 fixed-seed samples at tt
+(mean 7.8 mV, from -133 to +142 mV). A pair large enough for the offset needs the kick on y2
+dealt with first.
 
 Two smaller pairs were then tried in the same two benches, the phases-clocked one at tt without
 mismatch for the order of decisions (test levels 1 mV apart from -2 to 13 mV about vcm, each
@@ -79,3 +78,48 @@ test level 1 mV over the trip point after a 0 gave no decision in its own period
 modulator run with it at ss_cold and 1.35 V gave a weighted mean of 0.950 (err 0). The pair is
 not adopted. The scratch bench that clocks the comparator alone gave the first pair a sigma of
 88 mV and toggling decisions, so its means are not taken as the comparator's.
+
+Fix
+---
+
+A continuous-time preamplifier now sits in front of the StrongARM, whose minimum pair stays. Its
+nfet_01v8_lvt pair of 8/1 um sets the offset, and its two 270 kohm loads of res_high_po are equal,
+so the latch's kick lands on two nodes of the same impedance and is common mode. Only the
+preamplifier's small gate-drain capacitance reaches y2. The 90 kohm tail resistor takes about
+4 uA from the pair's source voltage, and each load drops 1.5 times that voltage, so the gain and
+the outputs' level follow each other over corners. DC sweeps of the preamplifier in the review of
+the change gave a gain of 10.7 at tt and 9.5 to 11.9 at the crossings. The latch's own offset is
+divided by that gain. An NMOS switch on rstb turns the tail off while the comparator is cleared,
+so the preamplifier draws nothing while en is low.
+
+The kit's res_high_po is not noisy in ngspice (isnoisy=0). The comparator's noise is shaped by
+both integrators, and no bench reads it.
+
+Runs of the changed cell with signoff sim in a scratch copy of the tree at commit a09bc83,
+schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - result
+   * - cmp_decide
+     - tt, ss_cold, ss_hot, ff_hot
+     - trip point -0.03, -0.42, -0.43 and +0.42 mV, hysteresis 0 to 1 mV (one fine step), decision
+       at 1 mV overdrive 1.18, 2.06, 2.55 and 0.84 ns
+   * - cmp_decide, 20 fixed-seed samples
+     - tt
+     - trip sigma 6.19 mV (from -11.5 to +11.5 mV), every sample decided within 1.03 to 1.26 ns
+   * - int2_loop
+     - every corner
+     - phase margin at least 66.96 degrees (ss_hot), with the preamplifier as op-amp 2's load
+   * - en_off_on
+     - tt
+     - every wake row met, bs 0.5 mV while en is low
+   * - mod
+     - ss_cold
+     - every row met: weighted-mean error at most 0.0014, dc_115 0.7486, current 73.5 to 74.8 uA
+
+The trip-point row is met. The figures that the datasheet quotes come from the CI run.
+

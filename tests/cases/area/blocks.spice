@@ -17,3 +17,8 @@ xu2 a b vss unit wn=2
 .subckt clamp a vss
 xd vss a sky130_fd_pr__diode_pw2nd_05v5 area=1
 .ends clamp
+
+.subckt load a b vdd vss
+xn a b vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr vdd a vss sky130_fd_pr__res_high_po w=0.35 l=270
+.ends load
