@@ -66,12 +66,13 @@ bench: tools
 phases-equal: tools
 	scripts/phases_equal.sh 2133947 79c813e
 
-# the shortest bench of each block and the modulator at 0.45 and 1.35 V, at the five crossings;
-# outside ci, four simulations at a time, every figure printed and kept in build/crossings.log
+# the shortest bench of each block, the comparator bench and the modulator at 0.45 and 1.35 V, at
+# the five crossings; outside ci, four simulations at a time, every figure printed and kept in
+# build/crossings.log
 crossings: tools layout
 	@mkdir -p build
 	@status=0; $(SIGNOFF) sim crossings/abbdsm_crossings.toml int1_loop int2_loop int1_settle sw_ron \
-		ota1_drive ota1_noise en_off_on mod -j $(JOBS) > build/crossings.log 2>&1 || status=$$?; \
+		ota1_drive ota1_noise en_off_on cmp_decide mod -j $(JOBS) > build/crossings.log 2>&1 || status=$$?; \
 	cat build/crossings.log; exit $$status
 
 # the decimator's self-checking bench in icarus, and its stock ORFS flow to a routed, timed layout

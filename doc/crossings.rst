@@ -1,8 +1,8 @@
 Crossings
 =========
 
-Before the corners count as closed, the shortest bench of each block and the modulator at
-0.45 V and 1.35 V run once at five crossings of process, supply, temperature and passives,
+Before the corners count as closed, the shortest bench of each block, the comparator bench and
+the modulator at 0.45 V and 1.35 V run once at five crossings of process, supply, temperature and passives,
 outside CI. The crossings are set in their own configuration, crossings/abbdsm_crossings.toml,
 with the bench levels of the four sign-off corners, and ``make crossings`` runs them four
 simulations at a time, printing every figure into build/crossings.log.
@@ -459,3 +459,46 @@ cells of the commit that adds this section. Every wake row was met.
      - 0
 
 The other benches were not run again at the crossings after the integrators were drawn.
+
+Comparator with its preamplifier
+--------------------------------
+
+The comparator bench joined ``make crossings`` when the comparator gained its preamplifier
+(design note on comparator offset). It was run alone at the five crossings by ``signoff sim
+crossings/abbdsm_crossings.toml cmp_decide -j 3`` on the comparator of commit 1268ddf, on the
+schematic. The decision time row was met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - fast_cold
+     - fast_hot_low_supply
+     - slow_cold_high_supply
+     - slow_low_passives
+     - fast_high_passives
+   * - trip_mv
+     - none
+     - 0.41
+     - 0.00
+     - 0.44
+     - 0.10
+     - 0.41
+   * - hyst_mv
+     - none
+     - 0.00
+     - -1.00
+     - 0.00
+     - -1.00
+     - 0.00
+   * - t_decide_ns
+     - at most 20
+     - 0.66
+     - 1.45
+     - 1.02
+     - 2.50
+     - 0.66
+
+A hysteresis of -1.00 mV is one step of the bench's 1 mV grid. The modulator and the other
+benches were not run again at the crossings with the preamplifier.

@@ -170,11 +170,13 @@ Blocks
        capacitor with a high-resistance poly nulling resistor
    * - cmp
      - preamplifier (nfet_01v8_lvt pair, 8/1 um, with res_high_po loads of about 270 kohm and
-       a tail of about 90 kohm, about 4 uA, gain about 10, off while the comparator is cleared), StrongARM
-       comparator (NMOS pair) and NAND SR latch, cleared in reset
+       a tail of about 90 kohm, about 4 uA, gain about 10), StrongARM comparator (NMOS pair) and
+       NAND SR latch. cmp_rstb clears the latch and turns the preamplifier off. db is not a
+       valid complement of d before the first decision, and only d is used.
    * - phases
      - non-overlapping p1 and p2, early p1e, DAC selects p2p and p2n, all with complements, and
-       the wake sequence from en
+       the wake sequence from en. cmp_rstb is low while en is low and rises in the first p2, so
+       the first bit after en is 0.
    * - bias
      - NMOS diode at ibias, mirrors of 5 uA to op-amp 1 and 2.5 uA to op-amp 2, cut by en
 
@@ -202,7 +204,7 @@ op-amp 1 from 92 Hz to 2 kHz, from a .noise analysis of integ1 frozen in p2 with
 
    Triangular-weighted mean of the bitstream against DC input, on transistors at tt (integrators
    extracted, cmp, phases and bias from their netlists), at the five inputs of function_tt. Made
-   by ``doc/plots/weighted_mean.py`` from the mod bench's runs in the CI run of commit 981333f.
+   by ``doc/plots/weighted_mean.py`` from the mod bench's runs in the CI run of commit 1268ddf.
    The largest error from (vin - 0.4 V)/1.0 V is 0.0022, at 1.15 V.
 
 .. figure:: int1_loop.png
@@ -251,7 +253,7 @@ noise and distortion are summed from bin 6 to 2 kHz.
      - 4.56 uV
      - 9.18 uV
      - 88.7 dB
-     - 89.2 dB
+     - 89.5 dB
    * - ss_cold
      - 4.66 uV
      - 2.96 uV
@@ -259,7 +261,7 @@ noise and distortion are summed from bin 6 to 2 kHz.
      - 4.56 uV
      - 8.14 uV
      - 89.8 dB
-     - 90.7 dB
+     - 90.2 dB
    * - ss_hot
      - 5.77 uV
      - 3.51 uV
@@ -267,7 +269,7 @@ noise and distortion are summed from bin 6 to 2 kHz.
      - 4.56 uV
      - 9.40 uV
      - 88.5 dB
-     - 88.9 dB
+     - 89.1 dB
    * - ff_hot
      - 6.52 uV
      - 3.61 uV
@@ -280,15 +282,15 @@ noise and distortion are summed from bin 6 to 2 kHz.
 The budget columns are the in-band error at the input, printed by the model bench from the
 corner's capacitors and .noise figures and the ideal loop's quantisation noise (model/budget.py).
 84 dB allows 15.8 uV. The worst corner, ff_hot, gives 88.3 dB against the specification's 84 dB.
-The 90 dB stretch figure is met at ss_cold only. Without its noise sequences the model gives 92.8
-to 94.9 dB, and the ideal loop 94.8 dB, so kT/C on Cs1 and op-amp 1 noise set the figure. The
-figures come from the model bench in the CI run of commit 981333f.
+The 90 dB stretch figure is met at ss_cold only. Without its noise sequences the model gives 94.5
+to 94.8 dB, and the ideal loop 94.8 dB, so kT/C on Cs1 and op-amp 1 noise set the figure. The
+figures come from the model bench in the CI run of commit 1268ddf.
 
 .. figure:: spectrum.png
 
    Output spectrum of the model at ff_hot, the worst corner, -3 dBFS near 500 Hz, 2^16 bits
    under a 4-term Blackman-Harris window, in dB against a full-scale sine. Made by
-   ``doc/plots/spectrum.py`` from the model bench's bitstream of the CI run of commit 981333f.
+   ``doc/plots/spectrum.py`` from the model bench's bitstream of the CI run of commit 1268ddf.
 
 Model and transistors
 ---------------------
@@ -307,26 +309,26 @@ sequences here, because the transistor run is noiseless.
      - 0.9 V
      - 1.15 V
    * - tt
+     - 0.00072
      - 0.00024
-     - 0.00048
      - 0.00072
    * - ss_cold
      - 0.00024
      - 0.00024
-     - 0.00024
+     - 0.00048
    * - ss_hot
      - 0.00024
      - 0.00024
-     - 0
+     - 0.00048
    * - ff_hot
      - 0.00048
-     - 0.00096
+     - 0.00072
      - 0.00168
 
 The specification allows 0.005 at each point. The figures come from the agree bench in the CI
-run of commit 981333f. The triangular weights add up to 4160, so a weighted mean moves in steps
+run of commit 1268ddf. The triangular weights add up to 4160, so a weighted mean moves in steps
 of 0.00024 (a bit at the middle of the window weighs 0.0154), and most points differ by one to
-four such steps. The largest, at ff_hot and 1.15 V, follows op-amp 1's offset of 4.3 mV there, which
+three such steps. The largest, at ff_hot and 1.15 V, follows op-amp 1's offset of 4.3 mV there, which
 the model takes from its transfer curve.
 
 DC transfer
@@ -377,7 +379,7 @@ derate.
      - 0
      - dec_route_violations, at most 0
 
-The figures come from the dec_sim and dec_flow benches in the CI run of commit 981333f. The
+The figures come from the dec_sim and dec_flow benches in the CI run of commit 1268ddf. The
 kit has no Liberty file of the cells at 1.62 V or 1.98 V, so the slow corner is ss at 1.60 V
 (-40 C and 100 C) and the fast corner ff at 1.95 V and -40 C, the nearest that it has. The
 flow placed 961 cells, 161 of them flip-flops.

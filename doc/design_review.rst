@@ -319,6 +319,76 @@ through reset at every corner and from power-up with en low, the first bit 0 aft
 and every en pulse from 20 ns to 300 ns restarting the whole wake at the second clk rise, apart
 from the late wake of V2.
 
+Review of the comparator change
+-------------------------------
+
+A preamplifier ahead of the StrongARM changed the comparator after the plan's review, so one
+reviewer who had no part in it got only the requirements, the changed plan, the comparator and
+phase generator netlists and the comparator bench, and hunted faults with concrete failing
+cases. The runs were DC sweeps of the preamplifier at ten corners and crossings, the comparator
+bench at four crossings (ff 1.98 V -40 C, ss 1.98 V -40 C with high passives, ff and ss 1.62 V
+85 C with low passives), a memory deck with y2 swinging between 0.56 and 1.25 V, wake decks at
+tt, ss 1.62 V -40 C and ff 1.98 V -40 C, an AC run of the input capacitance and a .noise check of
+res_high_po. Mismatch, supply ripple, metastability under 1 mV and the whole modulator were not
+run in that review. No serious fault was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The plan names no cmp_rstb. With the comparator's rstb tied to the integrators' rstb,
+       the first bit followed y2 (d rose in the first p1 at tt with y2 2 mV over vcm), where
+       with cmp_rstb it stays 0 until the second p1.
+     - minor
+     - The top level already wires cmp_rstb. The datasheet's block table now says what
+       cmp_rstb does and that the first bit after en is 0.
+     - The top schematic test compares every net of the drawn top level with the netlist. No
+       row reads the first bit.
+   * - P2
+     - The preamplifier loads y2 with 16 to 63 fF, rising with y2, where the old pair was a few
+       fF. The comparator bench models y2 as a fixed 0.3 pF.
+     - minor
+     - None needed. int2_loop already loads op-amp 2 with the whole comparator. Its phase
+       margin with the preamplifier is at least 66.96 degrees at the four corners (CI run of
+       commit 1268ddf), against 67.19 degrees before.
+     - int2_loop (row pm_int2, every corner).
+   * - P3
+     - The comment and plan said a gain near 12. DC sweeps gave 10.7 at tt and 9.54 to 11.87 at
+       the crossings, the lowest at ss 1.62 V 85 C with low passives.
+     - minor
+     - The cell, the datasheet and the design note say about 10. The 20 mismatch samples were
+       run once at ss_hot as well (see the design note on comparator offset).
+     - Row cmp_trip_sigma at tt. The ss_hot samples are a recorded run, not a row.
+   * - P4
+     - During the first p1 after en, with cmp_rstb low and the preamplifier off, d and db were
+       both low (tt, d at most 1.3 uV, db at most 1.9 mV).
+     - minor
+     - None. Only d is used, and the datasheet says that db is not a valid complement before
+       the first decision.
+     - None.
+   * - P5
+     - The comparator bench reads the trip point and the hysteresis on a 1 mV grid. At the 1.62
+       V hot crossings it read a hysteresis of -0.999 and +0.999 mV, one grid step. After
+       swings to 0.56 and 1.25 V a finer deck moved the trip by one 0.5 mV step.
+     - minor
+     - None. The model takes the bench's hysteresis, which is within one grid step of zero,
+       against y2 steps of tens of millivolts.
+     - cmp_decide (rows cmp_trip_sigma, cmp_decide_time).
+
+Found sound in the same review: the pair keeps at least 0.61 V across it at the trip and the
+preamplifier's outputs stay between 1.02 and 1.50 V, large inputs limit to the right side, the
+tail current of about 4.1 uA, the load and tail resistors tracking over the passive corners, the
+four crossings of the comparator bench (trip within 0.45 mV, decision 0.51 to 2.87 ns), no memory
+beyond 0.25 mV after large swings, the first decision after wake with a settled preamplifier, a
+disturbance of y2 of at most 5.7 mV when the preamplifier turns on in p2, and res_high_po making
+its thermal noise in .noise.
+
 Open after this work
 --------------------
 

@@ -92,11 +92,12 @@ the change gave a gain of 10.7 at tt and 9.5 to 11.9 at the crossings. The latch
 divided by that gain. An NMOS switch on rstb turns the tail off while the comparator is cleared,
 so the preamplifier draws nothing while en is low.
 
-The kit's res_high_po is not noisy in ngspice (isnoisy=0). The comparator's noise is shaped by
-both integrators, and no bench reads it.
+The kit's res_high_po model sets isnoisy=0, which ngspice ignores with a warning. In a .noise run
+of the review, 0.35/270 um made 66.1 nV/rtHz, the thermal noise of its 264 kohm. The comparator's
+noise is shaped by both integrators, and no bench reads it.
 
 Runs of the changed cell with signoff sim in a scratch copy of the tree at commit a09bc83,
-schematic:
+schematic (the ss_hot samples on the cell of commit 1268ddf, whose devices are the same):
 
 .. list-table::
    :header-rows: 1
@@ -117,9 +118,14 @@ schematic:
    * - en_off_on
      - tt
      - every wake row met, bs 0.5 mV while en is low
+   * - cmp_decide, 20 fixed-seed samples
+     - ss_hot
+     - trip sigma 6.57 mV (from -11.9 to +11.6 mV), every sample decided within 2.09 to 2.94 ns
    * - mod
      - ss_cold
      - every row met: weighted-mean error at most 0.0014, dc_115 0.7486, current 73.5 to 74.8 uA
 
-The trip-point row is met. The figures that the datasheet quotes come from the CI run.
+The trip-point row is met. The CI run of commit 1268ddf gave the same figures for cmp_decide
+and int2_loop at every corner, 6.19 mV for the trip-point sigma, and an analog current at tt of
+95.3 to 100.7 uA against 90.5 to 97.2 uA before the change.
 

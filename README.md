@@ -38,26 +38,28 @@ with `vdac` = 1.4 V when d = 1 and 0.4 V otherwise.
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 981333f on a clean clone with an empty HOME
+The figures below come from the `.ci/run` of commit 1268ddf on a clean clone with an empty HOME
 (ngspice 45, sky130A, Icarus Verilog 13). integ1 and integ2 are simulated from their drawn
 layouts, extracted with capacitance only. The comparator, the phase generator and the bias
 block are not drawn and are simulated from their netlists, with junction areas and estimated
 wire loads, which is why signoff labels every row "on the schematic". The view column names the
 netlist of the block that each row judges. The two offset rows are simulated on the schematic,
 as the specification asks. The SNDR is a figure of the model, whose parameters come from block
-simulations at the same corner. Each figure is the worst of the four corners.
+simulations at the same corner. Each figure is the worst of the four corners. In that run the
+last line of signoff was SIGNOFF PASS for abbdsm (28 of 28 rows, 3 of 3 planted faults), integ1
+and integ2.
 
 | row | specification | figure | worst at | view |
 |---|---|---|---|---|
 | pm_int1, integrator 1 loop phase margin, p1 and p2 | at least 55 deg | 70.7 deg | ff_hot | extracted |
-| pm_int2, integrator 2 loop phase margin, p1 and p2 | at least 55 deg | 67.2 deg | ss_hot | extracted |
+| pm_int2, integrator 2 loop phase margin, p1 and p2 | at least 55 deg | 67.0 deg | ss_hot | extracted |
 | settle_int1, 0.1 % settling of a 0.25 V step | at most 450 ns | 289 ns | ss_hot | extracted |
 | peak_source, sourced peak over quiescent | at least 5 | 30.1 | ss_hot | extracted |
 | peak_sink, sunk peak over quiescent | at least 5 | 6.89 | ff_hot | extracted |
 | offset_sigma, op-amp 1, 40 samples at tt | at most 2 mV | 1.25 mV | tt | schematic |
-| dc_115, weighted mean at 1.15 V | 0.73 to 0.77 | 0.7445 to 0.7488 | ff_hot | modulator |
+| dc_115, weighted mean at 1.15 V | 0.73 to 0.77 | 0.7445 to 0.7486 | ff_hot | modulator |
 | sndr, -3 dBFS near 500 Hz, 2 kHz band | at least 84 dB | 88.3 dB | ff_hot | model |
-| current, analog supply at tt | at most 250 uA | 97.2 uA | tt, 0.45 V | modulator |
+| current, analog supply at tt | at most 250 uA | 100.7 uA | tt, 0.45 V | modulator |
 | function_tt, error of the weighted mean, 5 inputs | at most 0.02 | 0.0022 | tt, 1.15 V | modulator |
 | function_corners, error, 3 inputs | at most 0.02 | 0.0055 | ff_hot, 1.15 V | modulator |
 | agreement, model against transistors, 3 inputs | at most 0.005 | 0.0017 | ff_hot, 1.15 V | model and modulator |
@@ -73,10 +75,10 @@ simulations at the same corner. Each figure is the worst of the four corners.
 | wake1_first_p1, en rising to the first p1 (own row) | 1.0 to 2.03 periods | 1.1016 to 1.1035 | ss_hot | modulator |
 | wake2_first_p1, the same after a short en low pulse (own row) | 1.0 to 2.03 periods | 1.7016 to 1.7035 | ss_hot | modulator |
 | wake_y1_start, y1 from vcm after the first p1 (own row) | at most 5 mV | 1.54 mV | ss_hot | modulator |
-| wake_y2_start, y2 from vcm after the first p1 (own row) | at most 5 mV | 0.95 mV | ff_hot | modulator |
+| wake_y2_start, y2 from vcm after the first p1 (own row) | at most 5 mV | 1.07 mV | ff_hot | modulator |
 | bs_en_low, bitstream while en is low (own row) | at most 0.1 V | 0.0007 V | ss_cold | modulator |
-| cmp_decide_time, decision at 1 mV overdrive (own row) | at most 20 ns | 8.67 ns | ss_cold | schematic |
-| cmp_trip_sigma, comparator trip point, 20 samples at tt (own row) | at most 20 mV | 69.3 mV, missed | tt | schematic |
+| cmp_decide_time, decision at 1 mV overdrive (own row) | at most 20 ns | 2.55 ns | ss_hot | schematic |
+| cmp_trip_sigma, comparator trip point, 20 samples at tt (own row) | at most 20 mV | 6.19 mV | tt | schematic |
 | sndr_stretch | at least 90 dB | 88.3 dB, missed | ff_hot | model |
 | offset_sigma_stretch | at most 1.2 mV | 1.25 mV, missed | tt | schematic |
 
@@ -87,22 +89,22 @@ frozen in p2, since ngspice has no periodic noise analysis and its devices are s
 transient, and the model's noise sequences are sized from the same kind of estimate.
 
 The four planted faults are caught. A third Cs2 unit in integrator 2, drawn and in its
-schematic, moves a2 to 3/8, and the model's SNDR falls to 81.4 to 82.1 dB at the four corners.
+schematic, moves a2 to 3/8, and the model's SNDR falls to 80.3 dB at ss_cold (84.2 dB at
+ss_hot, 81.6 and 82.1 dB at tt and ff_hot), so the sndr row, which takes the worst corner, fails.
 A wake latch clocked like its neighbour moves the first p1 to 0.10 periods after en at every
 corner. A metal3 track set too close to the MIM units fails Magic's DRC. The decimator with its
 clamp left out gives 9 words that differ from the reference.
 
-The comparator's trip point spreads far more than the plan allows, and its row stands open in
-`signoff/pending`. Larger input pairs of 2/2 and 2/1 um brought the spread within the row in a
-scratch bench but made the decisions depend on the kick into y2. A 1/1 um pair gave 6.3 mV in
-the comparator bench, but missed decisions at 1 mV of overdrive at tt, so the comparator is
-unchanged (see the design note on comparator offset). No row runs the whole modulator with
-mismatch.
+The comparator's StrongARM alone spread its trip point with a sigma of 69 mV, and larger input
+pairs made its decisions depend on the kick into y2. A resistor-loaded preamplifier now sets the
+offset and takes the latch's kick on two equal loads (see the design note on comparator offset).
+No row runs the whole modulator with mismatch.
 
 The shortest bench of each block and the modulator at 0.45 and 1.35 V were also run at the
 five crossings of process, supply, temperature and passives, outside CI, with every row met
-(`make crossings`, recorded in doc/crossings.rst). The model, the decimator and the comparator
-bench were not run at the crossings.
+(`make crossings`, recorded in doc/crossings.rst). The comparator bench joined them with the
+preamplifier and was run at the crossings alone, with its row met. The modulator was not run
+there again with the preamplifier, and the model and the decimator were never run there.
 
 ## Model and decimator
 
@@ -222,25 +224,25 @@ however short, clears the whole wake sequence. Hold en low until vdda is within 
 
 The modulator bench runs with a 1 ns maximum time step at reltol 1e-4, since at the default
 reltol the wake latches were lost in some runs (see the design note on simulation accuracy).
-In the `.ci/run` of commit 981333f one modulator run (162 us at one DC input, integrators
-extracted) took 10 to 13 minutes, and the comparator bench, which runs the phase generator for
-about 110 us at the same settings, 3 to 3.6 minutes. These times run from the first file of
+In the `.ci/run` of commit 1268ddf one modulator run (162 us at one DC input, integrators
+extracted) took 12 to 13.5 minutes, and the comparator bench, which runs the phase generator for
+about 110 us at the same settings, 3.5 to 3.9 minutes. These times run from the first file of
 each run's folder to its last, and each run is one process on one core.
 
-That CI run took 86 min 42 s on 8 cores, and CI's aim of 30 minutes is not met. The modulator
-configuration's rows took 4106 s, and its runs added up to about 535 minutes:
+That CI run took 93 min 59 s on 8 cores, and CI's aim of 30 minutes is not met. The modulator
+configuration's rows took 4381 s, and its runs added up to about 570 minutes:
 
 | bench | runs | minutes, all runs | longest run |
 |---|---|---|---|
-| agree | 12 | 229 | 20.1 |
-| mod | 14 | 169 | 13.2 |
-| cmp_decide | 24 | 84 | 3.6 |
-| model | 4 | 36 | 10.7 |
-| the other eleven | 74 | 16 | 3.5 |
+| agree | 12 | 250 | 22.4 |
+| mod | 14 | 179 | 13.5 |
+| cmp_decide | 24 | 89 | 3.9 |
+| model | 4 | 36 | 10.6 |
+| the other eleven | 74 | 16 | 3.6 |
 
 Each agree run simulates the transistor modulator and then the model's block benches, so it
-takes longer than a mod run, and the twelve of them are 43 % of the total. The comparator bench
+takes longer than a mod run, and the twelve of them are 44 % of the total. The comparator bench
 is long because it clocks the comparator with the whole phase generator. The planted faults
-took 1060 s after the rows, most of it the model bench at four corners on the patched
+took 1221 s after the rows, most of it the model bench at four corners on the patched
 integrator 2, and the unit tests, the layouts and both integrator configurations took about two
 minutes.
