@@ -9,7 +9,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tools test unit signoff pending mod bench layout crossings phases-equal clean
+.PHONY: all tools test unit signoff pending mod bench layout crossings clean
 .PHONY: dec-sim dec-flow
 
 all: test
@@ -61,10 +61,6 @@ mod: tools
 # one bench at one corner: make bench BENCH=int1_loop CORNER=ss_cold
 bench: tools
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
-
-# the hand-written phase generator, as first written, against the generated netlist it replaced
-phases-equal: tools
-	scripts/phases_equal.sh 2133947 79c813e
 
 # the shortest bench of each block, the comparator bench and the modulator at 0.45 and 1.35 V, at
 # the five crossings; outside ci, four simulations at a time, every figure printed and kept in
