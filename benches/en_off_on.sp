@@ -45,8 +45,8 @@ cbs bs 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(en) v(bs) v(vcm) v(xdut.p1) v(xdut.rst) v(xdut.y1) v(xdut.y2)
+save v(clk) v(en) v(bs) v(vcm) v(xdut.p1) v(xdut.rst) v(xdut.y1) v(xdut.y2) v(ibias) i(vdda)
 run
-wrdata en_off_on.txt v(clk) v(en) v(bs) v(vcm) v(xdut.p1) v(xdut.rst) v(xdut.y1) v(xdut.y2)
+wrdata en_off_on.txt v(clk) v(en) v(bs) v(vcm) v(xdut.p1) v(xdut.rst) v(xdut.y1) v(xdut.y2) v(ibias) i(vdda)
 .endc
 .end

@@ -46,9 +46,8 @@ cload out 0 0.3p
 .control
 set num_threads=1
 op
-let sink_vds_mv = v(xdut.xota.vbp) * 1000
 let out_v = v(out)
 let iq_ua = -i(vdda) * 1e6
-print sink_vds_mv out_v iq_ua
+print out_v iq_ua
 .endc
 .end

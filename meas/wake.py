@@ -3,9 +3,11 @@ import sys
 
 from meas.table import MeasureError, crossings, read_columns, value_at
 
-COLUMNS = ["v(clk)", "v(en)", "v(bs)", "v(vcm)", "v(xdut.p1)", "v(xdut.rst)", "v(xdut.y1)", "v(xdut.y2)"]
+COLUMNS = ["v(clk)", "v(en)", "v(bs)", "v(vcm)", "v(xdut.p1)", "v(xdut.rst)", "v(xdut.y1)", "v(xdut.y2)",
+           "v(ibias)", "i(vdda)"]
 WAKES = 2
 CLEAR = 10e-9
+START_UP = 0.2e-6
 WORST = {"y1_start_mv": "y1_mv", "y2_start_mv": "y2_mv", "y1_kick_mv": "y1_kick_mv", "y2_kick_mv": "y2_kick_mv"}
 
 
@@ -28,6 +30,39 @@ def worst_distance(time, output, reference, start, end):
     return max(inside + edges)
 
 
+def mean_between(time, values, start, end):
+    """Time average of a waveform from start to end, by the trapezoid rule."""
+    points = [(start, value_at(time, values, start))]
+    points += [(when, value) for when, value in zip(time, values) if start < when < end]
+    points.append((end, value_at(time, values, end)))
+    area = sum((later - earlier) * (first + second) / 2
+               for (earlier, first), (later, second) in zip(points, points[1:]))
+    return area / (end - start)
+
+
+def standby(time, columns, vdd):
+    """Mean vdda current and highest ibias level while en is first low, in amperes and volts.
+
+    The window is half a clk period centred on a clk fall, after the start-up and before en
+    rises. It holds one clock edge and equal times at both clock levels, so it carries the
+    edges and levels of a running clock at their mean rate.
+    """
+    clock, enable, pin, supply = columns[0], columns[1], columns[8], columns[9]
+    period = clock_period(time, clock, vdd)
+    rises = crossings(time, enable, vdd / 2, rising=True)
+    if enable[0] > vdd / 2 or not rises:
+        raise MeasureError("en is not low from the start until it rises")
+    earliest, latest = time[0] + START_UP + period / 4, rises[0] - CLEAR - period / 4
+    falls = [fall for fall in crossings(time, clock, vdd / 2, rising=False) if earliest <= fall <= latest]
+    if not falls:
+        raise MeasureError("no clk fall leaves half a period of en low after the start-up")
+    start, end = falls[0] - period / 4, falls[0] + period / 4
+    current = -mean_between(time, supply, start, end)
+    level = max([value for when, value in zip(time, pin) if start <= when <= end]
+                + [value_at(time, pin, start), value_at(time, pin, end)])
+    return current, level
+
+
 def wake_figures(time, columns, vdd):
     """Figures of each wake: en rising to the first p1, and the op-amp outputs in that p1.
 
@@ -35,7 +70,7 @@ def wake_figures(time, columns, vdd):
     reset. The outputs are read at that end, where integrator 2 samples y1 and the loop starts
     from them, and their largest distance from vcm in between is the release kick.
     """
-    clock, enable, stream, common, phase, reset, first, second = columns
+    clock, enable, stream, common, phase, reset, first, second, _, _ = columns
     half = vdd / 2
     period = clock_period(time, clock, vdd)
     if enable[0] > half:
@@ -86,6 +121,7 @@ def main(argv=None):
     try:
         time, columns = read_columns(options.table, COLUMNS)
         wakes, stream_low = wake_figures(time, columns, options.vdd)
+        current, pin = standby(time, columns, options.vdd)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -95,6 +131,8 @@ def main(argv=None):
     for name, key in WORST.items():
         print(f"{name} = {max(wake[key] for wake in wakes):.4f}")
     print(f"bs_en_low_v = {stream_low:.4f}")
+    print(f"standby_ua = {current * 1e6:.4f}")
+    print(f"ibias_en_low_mv = {pin * 1e3:.3f}")
     return 0
 
 

@@ -68,6 +68,9 @@ class Views(unittest.TestCase):
         self.assertEqual(views["dc_115"], "modulator")
         self.assertEqual(views["agreement"], "modulator")
         self.assertEqual(views["dec_slack_fast"], "routed")
+        self.assertEqual(views["standby_current"], "modulator")
+        self.assertEqual(views["source_headroom"], "extracted")
+        self.assertEqual(views["ratio_a2"], "extracted")
 
     def test_cell_of_no_known_view(self):
         with self.assertRaises(datasheet_table.TableError):
