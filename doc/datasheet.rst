@@ -46,7 +46,8 @@ Pins
    * - ibias
      - input
      - 10 uA
-     - bias current sourced into an NMOS diode, 0 to 0.9 V compliance
+     - bias current sourced into an NMOS diode, 0 to 0.9 V compliance, tied to vssa while en
+       is low
    * - clk
      - input
      - 1 MHz, 50 %, 5 ns edges
@@ -200,6 +201,14 @@ of the clocked circuit is an estimate from .noise. noise_ota1 is the input-refer
 op-amp 1 from 92 Hz to 2 kHz, from a .noise analysis of integ1 frozen in p2 with out held at
 0.9 V by a DC-only path and ib from the bias block.
 
+source_headroom is the least Vds less Vdsat over the current sources of op-amp 1: the tail, the
+mirror load's output side, the class-AB top source and bottom sink, and the sources and sink
+that bias the replica stacks. Both values are read from each device at the operating point of
+integ1 frozen in p1 with out held at 0.9 V. The extracted devices are found by the nets that
+they connect, since extraction renumbers them. ratio_a1, ratio_a2 and ratio_b2 are the
+capacitor ratios of the extracted integrators. Each capacitor counts its MIM units at the
+corner's unit capacitance and the extracted wiring between the same nets.
+
 .. figure:: weighted_mean.png
 
    Triangular-weighted mean of the bitstream against DC input, on transistors at tt (integrators
@@ -221,6 +230,51 @@ op-amp 1 from 92 Hz to 2 kHz, from a .noise analysis of integ1 frozen in p2 with
    rising step (vin 1.4 V, d = 0) and a falling one (vin 0.4 V, d = 1). The error is taken from
    the output 5 us into a held p2. Run: ``signoff sim signoff/abbdsm.toml int1_settle --corner
    tt`` at commit 2590a6c, whose figures at tt equal those of the CI run of commit 3456262.
+
+Supply current
+--------------
+
+The current row is the mean current from vdda with en high, at tt and three DC inputs. It
+counts vdda alone. The 10 uA reference that the bench sources into ibias flows through the
+bias block's NMOS diode to vssa and is not part of it, so the reference source adds its own
+10 uA to the modulator's consumption.
+
+While en is low, the op-amps and the bias mirrors are off, the phases are stopped and the
+integrators are held in reset. An NMOS switch in the bias block (2/0.15 um) ties ibias to vssa,
+so the reference current still flows into the pin and on to vssa with the pin a few millivolts
+above vssa, and the mirrors carry no current. The reference source may stay on through standby.
+
+standby_current is the mean vdda current while en is low and clk runs, over half a clk period
+centred on a clk fall (0.25 to 0.75 us of the en_off_on bench). The window holds one clock edge
+and equal times at both clock levels. The figures below come from
+``signoff sim signoff/abbdsm.toml en_off_on --corner CORNER`` with the bench of commit 035816a
+(the whole modulator on transistors, integ1 and integ2 extracted, cmp, phases and bias from
+their netlists). At tt they come from ``python3 -m meas.wake`` on the waveforms of a run of
+the same deck made before that commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdda current, en low
+     - ibias pin, en low
+   * - tt
+     - 0.189 uA
+     - 3.9 mV
+   * - ss_cold
+     - 0.098 uA
+     - 3.9 mV
+   * - ss_hot
+     - 0.211 uA
+     - 5.8 mV
+   * - ff_hot
+     - 8.30 uA
+     - 3.8 mV
+
+The standby_current row allows at most 1 uA, which ff_hot misses. There each op-amp's output
+PMOS (pfet_01v8_lvt, 20/0.35 um), held off with its gate at vdda, leaks about 2.6 uA into its
+output, which reset holds at vcm, so the vcm pin takes that current. The row is open (see the
+design note on standby current).
 
 Signal to noise and distortion
 ------------------------------

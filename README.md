@@ -84,13 +84,16 @@ and integ2.
 
 The drive ratios divide the peak output current by the whole supply current of op-amp 1 at
 rest (59 uA at tt), not by the output stage's quiescent current alone (about 24 uA), so they
-are the harder figures. The noise figure is a .noise estimate of op-amp 1 with integrator 1
+are the harder figures. The current row counts the current from vdda alone. The 10 uA
+reference that the bench sources into ibias flows through the bias block's NMOS diode to vssa
+and is not part of it. The noise figure is a .noise estimate of op-amp 1 with integrator 1
 frozen in p2, since ngspice has no periodic noise analysis and its devices are silent in
 transient, and the model's noise sequences are sized from the same kind of estimate.
 
 The four planted faults are caught. A third Cs2 unit in integrator 2, drawn and in its
-schematic, moves a2 to 3/8, and the model's SNDR falls to 80.3 dB at ss_cold (84.2 dB at
-ss_hot, 81.6 and 82.1 dB at tt and ff_hot), so the sndr row, which takes the worst corner, fails.
+schematic, moved a2 to 3/8, and the model's SNDR fell to 80.3 dB at ss_cold (84.2 dB at
+ss_hot, 81.6 and 82.1 dB at tt and ff_hot), so the sndr row failed on its worst corner alone.
+That fault is now aimed at the ratio_a2 row of the short capacitor ratio bench (see below).
 A wake latch clocked like its neighbour moves the first p1 to 0.10 periods after en at every
 corner. A metal3 track set too close to the MIM units fails Magic's DRC. The decimator with its
 clamp left out gives 9 words that differ from the reference.
@@ -99,6 +102,31 @@ The comparator's StrongARM alone spread its trip point with a sigma of 69 mV, an
 pairs made its decisions depend on the kick into y2. A resistor-loaded preamplifier now sets the
 offset and takes the latch's kick on two equal loads (see the design note on comparator offset).
 No row runs the whole modulator with mismatch.
+
+Five own rows were added after that run and have no CI figure yet. Their figures come from
+`signoff sim signoff/abbdsm.toml BENCH --corner CORNER` at each of the four corners with the
+benches of commit 035816a. At tt the standby figures come from `python3 -m meas.wake` on the
+waveforms of that corner's en_off_on run, made with the same deck before the commit.
+
+| row | specification | figure | worst at | view |
+|---|---|---|---|---|
+| standby_current, vdda current while en is low (own row) | at most 1 uA | 8.30 uA, missed | ff_hot | modulator |
+| source_headroom, op-amp 1 current sources, Vds less Vdsat (own row) | at least 50 mV | 51.8 mV | ff_hot | extracted |
+| ratio_a1, Cs1/Ci1 (own row) | 0.2475 to 0.2525 | 0.25047 to 0.25060 | ff_hot | extracted |
+| ratio_a2, Cs2/Ci2 (own row) | 0.2475 to 0.2525 | 0.25072 to 0.25093 | ff_hot | extracted |
+| ratio_b2, Cd2/Ci2 (own row) | 0.12375 to 0.12625 | 0.12569 to 0.12590 | ff_hot | extracted |
+
+The standby current is 0.098 to 0.211 uA at the other three corners. At ff_hot each op-amp's
+lvt output PMOS leaks into its output, which reset holds at vcm, and the row stands in
+`signoff/pending` (see the design note on standby current). source_headroom is met by 1.8 mV at
+ff_hot, where the class-AB top source xmtop keeps 51.8 mV. Every other source keeps at least
+124 mV at every corner (xmrefn at ss_cold). No crossing was run with these benches. The
+capacitor ratios count the MIM units at the corner's unit capacitance and the extracted wiring
+between the same nets.
+
+With the third Cs2 unit applied to a copy of commit 035816a and `make layout` run there, the
+capacitor ratio bench read a2 = 0.37584 to 0.37609 over the four corners, outside the ratio_a2
+row at each (`signoff sim`, not the fault check of `signoff run`).
 
 The shortest bench of each block and the modulator at 0.45 and 1.35 V were also run at the
 five crossings of process, supply, temperature and passives, outside CI, with every row met
@@ -187,7 +215,7 @@ while every failure stands in `signoff/pending`.
 | vrefp, vrefn | input | 1.4 V and 0.4 V |
 | vcm | input | 0.9 V: comparator threshold, reset level of both outputs |
 | vgnd | input | 0.5 V: op-amp virtual ground |
-| ibias | input | 10 uA into an NMOS diode |
+| ibias | input | 10 uA into an NMOS diode, tied to vssa while en is low |
 | clk | input | 1 MHz, 50 %: p1 while high, p2 while low |
 | en | input | low: op-amps and bias off, clocks stopped, integrators in reset, bs low |
 | bs | output | bitstream, read at the falling edge of clk |
@@ -215,7 +243,7 @@ however short, clears the whole wake sequence. Hold en low until vdda is within 
 | crossings/ | the configuration of the five crossings, run by `make crossings` |
 | scripts/ | the tool check, the decimator's bench and flow scripts, the DC transfer, the datasheet table and area estimate, and the netlist flattener behind `make phases-equal` |
 | benches/ | ngspice decks, one a bench, and the Icarus benches |
-| meas/ | measurement code run after the decks: weighted mean, SNDR, drive ratio, settling time, noise contributors, wake figures |
+| meas/ | measurement code run after the decks: weighted mean, SNDR, drive ratio, settling time, noise contributors, wake figures and standby current; the command benches of current-source headroom and capacitor ratios |
 | tests/ | unit tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | the datasheet, the decimator, the design review, the design notes, the crossings record and the plots |
@@ -244,5 +272,5 @@ Each agree run simulates the transistor modulator and then the model's block ben
 takes longer than a mod run, and the twelve of them are 44 % of the total. The comparator bench
 is long because it clocks the comparator with the whole phase generator. The planted faults
 took 1221 s after the rows, most of it the model bench at four corners on the patched
-integrator 2, and the unit tests, the layouts and both integrator configurations took about two
+integrator 2 (the fault now reruns the capacitor ratio bench, about 1 s a corner), and the unit tests, the layouts and both integrator configurations took about two
 minutes.
