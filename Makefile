@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all tools test unit signoff pending mod bench layout crossings clean
-.PHONY: dec-sim dec-flow
+.PHONY: dec-sim dec-flow power-ramp mismatch
 
 all: test
 
@@ -70,6 +70,19 @@ crossings: tools layout
 	@status=0; $(SIGNOFF) sim crossings/abbdsm_crossings.toml int1_loop int2_loop int1_settle sw_ron \
 		ota1_drive ota1_noise en_off_on cmp_decide mod -j $(JOBS) > build/crossings.log 2>&1 || status=$$?; \
 	cat build/crossings.log; exit $$status
+
+# records outside ci: the modulator started by vdda ramping with en high, and the modulator
+# under mismatch at tt, 10 fixed-seed samples at 0.65 and 1.15 V; every figure is kept in build/
+RECORDS := records/abbdsm_records.toml
+power-ramp: tools layout
+	@mkdir -p build
+	@status=0; $(SIGNOFF) sim $(RECORDS) power_ramp --corner $(CORNER) > build/power_ramp.log 2>&1 || status=$$?; \
+	cat build/power_ramp.log; exit $$status
+
+mismatch: tools layout
+	@mkdir -p build
+	@status=0; $(SIGNOFF) sim $(RECORDS) mod --corner tt --samples 10 -j $(JOBS) > build/mismatch.log 2>&1 || status=$$?; \
+	cat build/mismatch.log; exit $$status
 
 # the decimator's self-checking bench in icarus, and its stock ORFS flow to a routed, timed layout
 dec-sim: tools

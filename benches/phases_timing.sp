@@ -65,10 +65,12 @@ cwcmprstb cmp_rstb 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(en) v(p1) v(p1e) v(p2) v(p2p) v(p2n) v(rst) v(cmp_rstb) v(xph.phase1) v(xph.phase2)
-+ v(xph.late1) v(xph.extb) v(xph.wake1) v(xph.wake2) v(xph.wake3) v(xph.run) v(xph.cmp_run)
+save v(clk) v(en) v(p1) v(p1e) v(p2) v(p2p) v(p2n) v(rst) v(cmp_rstb) v(xph.clkb) v(xph.phase1)
++ v(xph.phase2) v(xph.late1) v(xph.extb) v(xph.wake1) v(xph.wake2) v(xph.wake3) v(xph.release) v(xph.run)
++ v(xph.cmp_run)
 run
-wrdata phases_timing.txt v(clk) v(en) v(p1) v(p1e) v(p2) v(p2p) v(p2n) v(rst) v(cmp_rstb) v(xph.phase1)
-+ v(xph.phase2) v(xph.late1) v(xph.extb) v(xph.wake1) v(xph.wake2) v(xph.wake3) v(xph.run) v(xph.cmp_run)
+wrdata phases_timing.txt v(clk) v(en) v(p1) v(p1e) v(p2) v(p2p) v(p2n) v(rst) v(cmp_rstb) v(xph.clkb)
++ v(xph.phase1) v(xph.phase2) v(xph.late1) v(xph.extb) v(xph.wake1) v(xph.wake2) v(xph.wake3)
++ v(xph.release) v(xph.run) v(xph.cmp_run)
 .endc
 .end

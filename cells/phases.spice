@@ -82,22 +82,24 @@ xdone2a phase2 done2_1 vdda vssa phases_inv wp=0.42 wn=0.42 l=3.8
 xdone2b done2_1 done2_2 vdda vssa phases_inv wp=0.42 wn=0.42 l=3.8
 xdone2c done2_2 done2 vdda vssa phases_inv l=0.5
 
-* wake flags, each set by the phase after the one that set the flag before it. Its input is
-* then still for a whole gap on either side of its clock. run is set late in the first p1, so
-* that p1e has long risen when the reset ends.
+* wake flags, each set by the phase after the one that set the flag before it, so that its input
+* is still for at least a gap on either side of its clock. release ends the reset at the second
+* clk rise after en, a gap before the first p1, so that the op-amps take the charge that p1 draws.
+* run is set late in that p1, so that p1e, high through reset, has long risen.
 xwake1 phase2b en_b en_b wake1 wake1b vdda vssa phases_flag
 xwake2 phase1b wake1b en_b wake2 wake2b vdda vssa phases_flag
 xwake3 phase2b wake2b en_b wake3 wake3b vdda vssa phases_flag
-xrun late1b wake3b en_b run runb vdda vssa phases_flag
+xrelease clkb wake3b en_b release releaseb vdda vssa phases_flag
+xrun late1b releaseb en_b run runb vdda vssa phases_flag
 xcmprun phase2b runb en_b cmp_run cmp_runb vdda vssa phases_flag
 
 * the comparator stays clear until the first p2, so that the first bit is a 0 and not the sign
 * of the release glitch on y2
 xcmprstb cmp_runb cmp_rstb vdda vssa phases_inv
 
-* p1 from the second clk rise after en. p1e is also high through reset, so that the far plate of
-* every sampling capacitor is held at vgnd, where it would otherwise float and couple into the
-* summing node.
+* p1 from the second clk rise after en. p1e is also high through reset and the first p1, so that
+* the far plate of every sampling capacitor is held at vgnd, where it would otherwise float and
+* couple into the summing node.
 xcore1 extb wake3b core1 vdda vssa phases_nor2
 xcore1e phase1b run core1e vdda vssa phases_nand2 wp=0.84 wn=0.84
 
@@ -115,7 +117,7 @@ xo1e core1e p1e p1eb vdda vssa phases_driver wp=1.25 wn=0.5 $ 50 fF
 xo2 core2 p2 p2b vdda vssa phases_driver wp=2 wn=0.8 $ 80 fF
 xo2p core2p p2p p2pb vdda vssa phases_driver wp=1.5 wn=0.6 $ 60 fF
 xo2n core2n p2n p2nb vdda vssa phases_driver wp=1.5 wn=0.6 $ 60 fF
-xors runb rst rstb vdda vssa phases_driver wp=1 wn=0.42 $ 40 fF
+xors releaseb rst rstb vdda vssa phases_driver wp=1 wn=0.42 $ 40 fF
 
 * wire estimates
 cwclkb clkb vssa 3f
@@ -144,8 +146,10 @@ cwwake2 wake2 vssa 1f
 cwwake2b wake2b vssa 1f
 cwwake3 wake3 vssa 1f
 cwwake3b wake3b vssa 2f
+cwrelease release vssa 1f
+cwreleaseb releaseb vssa 2f
 cwrun run vssa 2f
-cwrunb runb vssa 2f
+cwrunb runb vssa 1f
 cwcmp_run cmp_run vssa 1f
 cwcmp_runb cmp_runb vssa 1f
 cwcmp_rstb cmp_rstb vssa 2f

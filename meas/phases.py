@@ -5,20 +5,24 @@ from meas.table import MeasureError, crossings, read_columns
 
 PHASE = "xph."
 COLUMNS = ["v(clk)", "v(en)", "v(p1)", "v(p1e)", "v(p2)", "v(p2p)", "v(p2n)", "v(rst)", "v(cmp_rstb)"] + [
-    f"v({PHASE}{name})" for name in ("phase1", "phase2", "late1", "extb", "wake1", "wake2", "wake3", "run",
-                                     "cmp_run")]
+    f"v({PHASE}{name})" for name in ("clkb", "phase1", "phase2", "late1", "extb", "wake1", "wake2", "wake3",
+                                     "release", "run", "cmp_run")]
 
 # each wake-sequence race: the signal that moves, the clock that it must keep clear of, and the
-# level that the clock must have while it moves
+# level that the clock must have while it moves. clk_int, ext and rst_low are the complements
+# of clkb, extb and rst.
 RACES = [
     ("wake2", "wake1", "phase1", False),
     ("wake3", "wake2", "phase2", False),
-    ("run", "wake3", "late1", False),
+    ("release", "wake3", "clk_int", False),
+    ("rst", "rst_low", "p1", False),
+    ("run", "release", "late1", False),
     ("p1", "wake3", "ext", False),
     ("p1e", "run", "phase1", True),
     ("p2", "run", "phase2", False),
     ("cmp", "cmp_rstb", "p1", False),
 ]
+COMPLEMENTS = {"clk_int": "clkb", "ext": "extb", "rst_low": "rst"}
 WAKES = 2
 
 
@@ -69,6 +73,8 @@ def timing(time, columns, vdd):
     named = dict(zip(COLUMNS, columns))
 
     def wave(name):
+        if name in COMPLEMENTS:
+            return [vdd - value for value in wave(COMPLEMENTS[name])]
         return named[f"v({PHASE}{name})" if f"v({PHASE}{name})" in named else f"v({name})"]
 
     half = vdd / 2
@@ -99,9 +105,7 @@ def timing(time, columns, vdd):
             raise MeasureError(f"no {name} in the run")
 
     # internal clocks of the wake flags
-    ext = [vdd - value for value in wave("extb")]
-    waves = {name: wave(name) for name in ("phase1", "phase2", "late1", "p1")}
-    waves["ext"] = ext
+    waves = {name: wave(name) for name in ("phase1", "phase2", "late1", "p1", "ext", "clk_int")}
     clocks = {name: edges(time, values, half) for name, values in waves.items()}
     phase1_done = sorted(crossings(time, wave("phase1"), half, rising=False)
                          + crossings(time, wave("late1"), half, rising=False))

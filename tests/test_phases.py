@@ -53,7 +53,8 @@ class Sequence:
         cmp_run = [(2517, 4100), (4000 + self.second_cmp, END + 10)]
         return {
             "clk": periods(0, 7, 0, 500), "en": EN, "p1": p1, "p1e": p1e, "p2": p2,
-            "p2p": p2[1::2], "p2n": p2[0::2], "rst": [(0, 2000 + self.run_delay), (4100, 6000 + self.run_delay)],
+            "p2p": p2[1::2], "p2n": p2[0::2], "rst": [(0, 2001), (4100, 6001)],
+            "release": [(2001, 4100), (6001, END + 10)],
             "cmp_rstb": [(start + 0.5, end) for start, end in cmp_run],
             "phase1": phase1, "phase2": phase2, "late1": late1, "ext": ext,
             "wake1": [(903, 4100), (4517, END + 10)], "wake2": [(1011, 4100), (5011, END + 10)],
@@ -67,8 +68,8 @@ class Sequence:
             row = [time * NS]
             for name in phases.COLUMNS:
                 key = name[2:-1].replace(phases.PHASE, "")
-                if key == "extb":
-                    row.append(VDD - level(time, signals["ext"]))
+                if key in ("extb", "clkb"):
+                    row.append(VDD - level(time, signals[key[:-1]]))
                 else:
                     row.append(level(time, signals[key]))
             yield row
@@ -99,6 +100,10 @@ class Timing(ScratchFile):
         self.assertAlmostEqual(figures["race_clock21_ns"], 10.0, delta=0.3)
         # wake1 rises 17 ns after phase1 falls in the second wake
         self.assertAlmostEqual(figures["race_wake2_ns"], 17.0, delta=0.3)
+        # release 17 ns after clk falls, rst 11 ns ahead of the first p1, run 19 ns ahead of late1
+        self.assertAlmostEqual(figures["race_release_ns"], 17.0, delta=0.3)
+        self.assertAlmostEqual(figures["race_rst_ns"], 11.0, delta=0.3)
+        self.assertAlmostEqual(figures["race_run_ns"], 19.0, delta=0.3)
         # run rises 1 ns after phase1 in the first p1, inside it as it must be
         self.assertAlmostEqual(figures["race_p1e_ns"], 1.0, delta=0.3)
         self.assertAlmostEqual(figures["race_ns"], 1.0, delta=0.3)
