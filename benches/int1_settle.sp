@@ -48,8 +48,8 @@ xload_fall out_fall vcm vrefp vrefn vgnd sum2_fall sum2_fall out2_fall ib2_fall 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(p2_rise) v(out_rise) v(p2_fall) v(out_fall)
+save v(p2_rise) v(out_rise) v(out2_rise) v(p2_fall) v(out_fall) v(out2_fall)
 run
-wrdata int1_settle.txt v(p2_rise) v(out_rise) v(p2_fall) v(out_fall)
+wrdata int1_settle.txt v(p2_rise) v(out_rise) v(out2_rise) v(p2_fall) v(out_fall) v(out2_fall)
 .endc
 .end

@@ -1,10 +1,11 @@
-integrator transfer curves, op-amp 1 noise floor, mim units and phase widths for the model
+integrator transfer curves, op-amp 1 noise density, mim units, phase widths and p1 lag for the model
 .include ../cells/integ1.spice
 .include ../cells/integ2.spice
 .include ../cells/ota.spice
 .include ../cells/phases.spice
 .include ../cells/bias.spice
-.param unit1_w=11.03 unit2_w=7.76
+.param unit1_w=11.03 unit2_w=7.76 noise1=1
+.csparam sweep_noise={noise1}
 
 * supply and references
 vdda vdda 0 {vdd}
@@ -73,10 +74,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* op-amp 1 input noise density up to the loop bandwidth
-noise v(out1) vgnd1 dec 10 1k 100meg
-setplot noise1
-wrdata model_noise1.txt inoise_spectrum
+* op-amp 1 input noise density over the loop bench's sweep, for the noise that folds; noise1=0
+* leaves it out for a bench that runs the model without noise
+if sweep_noise > 0.5
+  noise v(out1) vgnd1 dec 20 1k 1g
+  setplot noise1
+  wrdata model_noise1.txt inoise_spectrum
+end
 
 * transfer curves through the dc-only paths, out swept past both rails
 op
@@ -98,7 +102,7 @@ let unit1_ff = 1e15 * imag(-i(vunit)) / (2 * pi * 1e6)
 let unit2_ff = 1e15 * imag(-i(vunit2)) / (2 * pi * 1e6)
 print unit1_ff unit2_ff
 
-* p1 and p2 widths of the third period after the wake
+* p1 and p2 widths of the third period after the wake, and the lag of that p1 after its clk rise
 tran 1n 5.2u 0 1n
 meas tran supply find v(vdda) at=1u
 let half = supply / 2
@@ -110,8 +114,15 @@ if p1_down < p1_up | p2_down < p2_up | p1_up < 2u
   echo "error: the phases did not run"
   quit 1
 end
+let clk_from = p1_up - 100n
+meas tran clk_up when v(clk)=$&half rise=1 from=$&clk_from
+if clk_up < clk_from | clk_up > p1_up
+  echo "error: no clk rise in the 100 ns before p1"
+  quit 1
+end
 let p1_ns = 1e9 * (p1_down - p1_up)
 let p2_ns = 1e9 * (p2_down - p2_up)
-print p1_ns p2_ns
+let p1_lag_ns = 1e9 * (p1_up - clk_up)
+print p1_ns p2_ns p1_lag_ns
 .endc
 .end

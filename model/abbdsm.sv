@@ -45,6 +45,9 @@ module abbdsm_model #(
     real sigma_ktc = 0.0, sigma_band = 0.0, sigma_fold = 0.0;
     int seed_ktc = 1, seed_band = 2, seed_fold = 3;
 
+    // +abbdsm_noise=FILE writes the input-referred noise added to each sample, one a line
+    int noise_handle = 0;
+
     // state
     real y1 = VCM, y2 = VCM;
     real sampled_vin = VCM, sampled_y1 = VCM;
@@ -70,6 +73,10 @@ module abbdsm_model #(
             $fclose(handle);
             if (curve1_points == 1 || curve2_points == 1)
                 $fatal(1, "abbdsm_model: a transfer curve needs two points or none");
+        end
+        if ($value$plusargs("abbdsm_noise=%s", path)) begin
+            noise_handle = $fopen(path, "w");
+            if (noise_handle == 0) $fatal(1, "abbdsm_model: cannot write %s", path);
         end
         y1 = vcm;
         y2 = vcm;
@@ -226,6 +233,7 @@ module abbdsm_model #(
             run5 <= 1'b1;
             vdac = d ? vrefp : vrefn;
             noise = sigma_ktc * gaussian(0) + sigma_band * gaussian(1) + sigma_fold * gaussian(2);
+            if (noise_handle != 0) $fwrite(noise_handle, "%.9e\n", noise);
             sampled_vin = vin + noise;
             sampled_y1 = y1;
             settled1 = integrate(1, y1, a1, a1 * (sampled_vin - vdac));

@@ -1,9 +1,10 @@
+import cmath
 import math
 import os
 import re
 
 from meas.table import MeasureError, crossings, read_columns, value_at
-from model import decks
+from model import budget, decks
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 GRID_POINTS = 128
@@ -11,6 +12,13 @@ GAIN_FLOOR = 10.0
 SETTLE_BEFORE = 5e-9
 SETTLE_HOLD = 5e-6
 DECISION = ("t_p1_up", "t_d_up", "t_p1_down", "t_d_down", "t_rise_ns", "t_fall_ns", "t_decide_ns")
+
+# the model's own decision delay from the clk rise (T_DECIDE_NS in model/abbdsm.sv), kept where
+# the comparator bench gives no decision time
+DEFAULT_DECIDE_NS = 10.0
+
+# op-amp 1 noise from here up folds into the band when the end of p2 samples it: half the clock rate
+FOLD_START = budget.RATE / 2
 
 # each integrator's charge nodes: the summing node (inn is joined to it at the top level), the
 # sampling plate, the output, and the driven side of each sampling capacitor
@@ -182,7 +190,7 @@ def gain_at(low, step, values, y):
 
 def settling_error(time, phase, output, vdd, width):
     """Share of the step still missing when p2 ends, width after it rose; the step's final value
-    is taken 5 us into a held p2."""
+    is taken 5 us into a held p2, and a step under 50 mV is no step."""
     edges = crossings(time, phase, vdd / 2, rising=True)
     if not edges:
         raise MeasureError("p2 never rises")
@@ -199,20 +207,69 @@ def worse(first, second):
     return first if abs(first) >= abs(second) else second
 
 
-def folded_sample(floor, bandwidth):
+def one_pole_sample(floor, bandwidth):
     """Sampled rms of a white input density through a one-pole closed loop of the given bandwidth,
-    whose noise bandwidth is pi/2 times its own."""
+    whose noise bandwidth is pi/2 times its own: the folded estimate before the closed-loop
+    integral, kept for comparison."""
     if floor <= 0 or bandwidth <= 0:
         raise MeasureError(f"no noise floor ({floor:g} V/rtHz) or loop bandwidth ({bandwidth:g} Hz)")
     return floor * math.sqrt(math.pi / 2 * bandwidth)
 
 
+def log_frequency_value(frequencies, values, frequency):
+    """A value of a sweep at one frequency, interpolated linearly in log frequency."""
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise MeasureError(f"{frequency:g} Hz is outside the sweep ({frequencies[0]:g} to {frequencies[-1]:g} Hz)")
+    return interpolate([math.log(f) for f in frequencies], values, math.log(frequency))
+
+
+def closed_loop_share(loop_db, loop_deg):
+    """|T / (1 + T)| squared, for a loop gain T given in dB and degrees: the share of the op-amp's
+    input noise power that reaches the summing node with the loop closed."""
+    gain = 10 ** (loop_db / 20) * cmath.exp(1j * math.radians(loop_deg))
+    return abs(gain / (1 + gain)) ** 2
+
+
+def folded_sample(frequency, density, loop_frequency, loop_db, loop_deg, start=FOLD_START):
+    """Sampled rms, volts, of op-amp 1's input noise density through the closed loop T/(1+T), from
+    start (the band that folds) to the top of both sweeps.
+
+    The density (V/rtHz) is interpolated in log-log and the loop gain (dB, degrees) in log
+    frequency, and the power is summed by the trapezoid rule in log frequency.
+    """
+    if len(frequency) != len(density) or not len(loop_frequency) == len(loop_db) == len(loop_deg):
+        raise MeasureError("a noise or loop sweep has columns of unequal length")
+    if any(value <= 0 for value in density):
+        raise MeasureError("a noise density is not positive")
+    top = min(frequency[-1], loop_frequency[-1])
+    if not max(frequency[0], loop_frequency[0]) <= start < top:
+        raise MeasureError(f"the sweeps ({frequency[0]:g} to {frequency[-1]:g} Hz and {loop_frequency[0]:g} to "
+                           f"{loop_frequency[-1]:g} Hz) do not hold {start:g} Hz and above")
+    points = [start] + [f for f in frequency if start < f < top] + [top]
+    log_density = [math.log(value) for value in density]
+    power = []
+    for f in points:
+        spectral = math.exp(log_frequency_value(frequency, log_density, f)) ** 2
+        share = closed_loop_share(log_frequency_value(loop_frequency, loop_db, f),
+                                  log_frequency_value(loop_frequency, loop_deg, f))
+        power.append(spectral * share * f)
+    total = sum(0.5 * (power[index - 1] + power[index]) * math.log(points[index] / points[index - 1])
+                for index in range(1, len(points)))
+    return math.sqrt(total)
+
+
 class Corner:
-    """Runs the block decks at the corner given by signoff's environment and keeps their figures."""
+    """Runs the block decks at the corner given by signoff's environment and keeps their figures.
+
+    Each deck runs at most once for one Corner, so a bench that builds one Corner runs no deck
+    twice; a second run of the same deck is an error.
+    """
 
     def __init__(self, root, folder, environment):
         self.root = root
         self.folder = folder
+        self.ran = []
+        self.notes = []
         try:
             self.header = environment["SIGNOFF_HEADER"]
             self.netlist = environment["SIGNOFF_NETLIST"]
@@ -226,19 +283,29 @@ class Corner:
             raise MeasureError(f"unreadable corner setting: {error}") from None
 
     def deck(self, name, needed=(), params=None, may_fail=()):
+        if name in self.ran:
+            raise MeasureError(f"{name}: the deck would run twice in one bench run")
+        self.ran.append(name)
         text = decks.prepared(os.path.join(self.root, "benches", f"{name}.sp"), self.header, self.netlist,
                               self.root, params)
         return decks.run(text, os.path.join(self.folder, name), name, needed, may_fail=may_fail)
 
-    def parameters(self):
-        """The model's parameters and the figures behind them."""
+    def parameters(self, noise=True):
+        """The model's parameters and the figures behind them.
+
+        Without noise, the parameters of the noiseless model alone (capacitor ratios, transfer
+        curves, settling, comparator), from model_blocks without its noise sweep, int1_settle
+        and cmp_decide. With it, also op-amp 1's in-band and folded noise, from model_blocks'
+        noise sweep, ota1_noise and int1_loop.
+        """
         figures, params = {}, {name.replace("v_", "v"): value for name, value in self.levels.items()}
         capacitors, unit_sizes = {}, {}
         for cell in INTEGRATORS:
             capacitors[cell] = read_cell_capacitors(self.netlist, cell)
             unit_sizes[cell] = charge_unit(capacitors[cell][1], cell)
-        blocks = self.deck("model_blocks", ["unit1_ff", "unit2_ff", "p1_ns", "p2_ns"],
-                           {"unit1_w": unit_sizes["integ1"], "unit2_w": unit_sizes["integ2"]})
+        blocks = self.deck("model_blocks", ["unit1_ff", "unit2_ff", "p1_ns", "p2_ns", "p1_lag_ns"],
+                           {"unit1_w": unit_sizes["integ1"], "unit2_w": unit_sizes["integ2"],
+                            "noise1": 1 if noise else 0})
 
         # capacitor ratios
         for cell, unit in (("integ1", blocks["unit1_ff"]), ("integ2", blocks["unit2_ff"])):
@@ -275,32 +342,64 @@ class Corner:
                                                            values, self.levels["v_cm"])
         figures["p2_ns"] = blocks["p2_ns"]
 
-        # settling at the end of p2
+        # settling at the end of p2: integrator 1's full-scale step, and in the same run integrator
+        # 2, its load, stepping by its dac charge alone (b2 times 0.5 V)
         self.deck("int1_settle")
-        time, (phase_rise, out_rise, phase_fall, out_fall) = read_columns(
+        time, (phase_rise, out_rise, out2_rise, phase_fall, out_fall, out2_fall) = read_columns(
             os.path.join(self.folder, "int1_settle", "int1_settle.txt"),
-            ["v(p2_rise)", "v(out_rise)", "v(p2_fall)", "v(out_fall)"])
+            ["v(p2_rise)", "v(out_rise)", "v(out2_rise)", "v(p2_fall)", "v(out_fall)", "v(out2_fall)"])
         width = blocks["p2_ns"] * 1e-9
         params["settle1"] = worse(settling_error(time, phase_rise, out_rise, self.vdd, width),
                                   settling_error(time, phase_fall, out_fall, self.vdd, width))
+        params["settle2"] = worse(settling_error(time, phase_rise, out2_rise, self.vdd, width),
+                                  settling_error(time, phase_fall, out2_fall, self.vdd, width))
         figures["settle1_ppm"] = params["settle1"] * 1e6
+        figures["settle2_ppm"] = params["settle2"] * 1e6
 
-        # comparator; its decision time only places bs inside the period, so a failure of that part
-        # of the deck leaves the model's default
+        # comparator: trip point and hysteresis, and the decision time at 1 mV overdrive, which the
+        # model adds to the phase generator's lag from the clk rise to p1. The decision time only
+        # places bs inside the period, so where that part of the deck finds no decision the model
+        # keeps its default.
         comparator = self.deck("cmp_decide", ["trip_mv", "hyst_mv"], may_fail=DECISION)
         params["trip"] = comparator["trip_mv"] * 1e-3
         params["hysteresis"] = comparator["hyst_mv"] * 1e-3
         figures.update({name: comparator[name] for name in ("trip_mv", "hyst_mv")})
+        figures["p1_lag_ns"] = blocks["p1_lag_ns"]
+        params["t_decide_ns"], note = decision_delay(blocks["p1_lag_ns"], comparator.get("t_decide_ns"))
+        if note:
+            self.notes.append(note)
 
-        # op-amp 1 noise: the band from its own bench, the floor from the block deck, and the
-        # loop bandwidth in p2 from the loop bench
-        figures["vn_band_uv"] = self.deck("ota1_noise", ["vn_uv"])["vn_uv"]
-        figures["loop_ugf_mhz"] = self.deck("int1_loop", ["ugf_p2_900mv"])["ugf_p2_900mv"] * 1e-6
+        if noise:
+            figures.update(self.noise(blocks))
+        return params, figures
+
+    def noise(self, blocks):
+        """Op-amp 1's noise: the band from its own bench, and the folded share from the density of
+        model_blocks' sweep through the closed loop in p2 at 0.9 V from the loop bench."""
+        figures = {"vn_band_uv": self.deck("ota1_noise", ["vn_uv"])["vn_uv"]}
+        loop = self.deck("int1_loop", ["ugf_p2_900mv"])
+        figures["loop_ugf_mhz"] = loop["ugf_p2_900mv"] * 1e-6
         frequency, (density,) = read_columns(os.path.join(self.folder, "model_blocks", "model_noise1.txt"),
                                              ["inoise_spectrum"])
+        loop_frequency, (loop_db, loop_deg) = read_columns(
+            os.path.join(self.folder, "int1_loop", "int1_loop_p2_900mv.txt"), ["loop_db", "loop_deg"])
+        figures["fold_uv"] = 1e6 * folded_sample(frequency, density, loop_frequency, loop_db, loop_deg)
+
+        # the estimate it replaced: the lowest density from 100 kHz to 1 MHz through a one-pole
+        # loop at the loop's unity-gain frequency
         floor = [d for f, d in zip(frequency, density) if 1e5 <= f <= 1e6]
         if not floor:
             raise MeasureError("no noise density from 100 kHz to 1 MHz")
         figures["floor_nv"] = 1e9 * min(floor)
-        figures["fold_uv"] = 1e6 * folded_sample(min(floor), figures["loop_ugf_mhz"] * 1e6)
-        return params, figures
+        figures["fold_one_pole_uv"] = 1e6 * one_pole_sample(min(floor), figures["loop_ugf_mhz"] * 1e6)
+        return figures
+
+
+def decision_delay(lag_ns, decide_ns):
+    """The model's delay from the clk rise to bs, and a note where it is the model's default."""
+    if lag_ns is None or not 0 < lag_ns < 100:
+        raise MeasureError(f"the lag from the clk rise to p1 is {lag_ns} ns")
+    if decide_ns is None or not math.isfinite(decide_ns) or decide_ns <= 0:
+        return DEFAULT_DECIDE_NS, ("param_t_decide_ns is the model's default: cmp_decide gave no decision time "
+                                   "at 1 mV overdrive at this corner, and the delay only places bs inside the period")
+    return lag_ns + decide_ns, None

@@ -2,6 +2,11 @@ import argparse
 import math
 import sys
 
+import numpy
+
+from meas import sndr
+from meas.table import MeasureError
+
 BOLTZMANN = 1.380649e-23
 RATE = 1e6
 BAND = 2e3
@@ -54,12 +59,43 @@ def budget(cs1, temp_c, opamp_band, fold_sample, quantisation_sndr):
         "quantisation": error_allowed(quantisation_sndr),
     }
     rows["total"] = root_sum_square(rows.values())
+    rows["noise"] = root_sum_square([rows["ktc"], rows["opamp_band"], rows["opamp_fold"]])
     sequences = {
         "sigma_ktc": ktc_sample(cs1, temp_c),
         "sigma_band": per_sample(opamp_band),
         "sigma_fold": fold_sample,
     }
     return rows, sequences
+
+
+def counted_bins(points, tone_bin, rate=RATE, band=BAND):
+    """The bins of a record that the SNDR measurement counts as noise: from bin 6 to the band
+    edge, less the tone's bins +-5."""
+    edge = int(band / rate * points)
+    tone = range(tone_bin - sndr.SIDE_BINS, tone_bin + sndr.SIDE_BINS + 1)
+    return [index for index in range(sndr.FIRST_NOISE_BIN, edge + 1) if index not in tone]
+
+
+def counted_share(points, tone_bin, rate=RATE, band=BAND):
+    """The share of a white noise's in-band power that the SNDR measurement counts."""
+    return len(counted_bins(points, tone_bin, rate, band)) / (band / rate * points)
+
+
+def realised_in_band(samples, tone_bin, rate=RATE, band=BAND):
+    """In-band rms, volts, of a noise record as the SNDR measurement sees it: its power in the
+    counted bins under the same window, scaled to the whole band from 0 to band, so that it
+    compares with in_band() of the nominal sequence."""
+    samples = numpy.asarray(samples, dtype=float)
+    count = len(samples)
+    if count < 1024 or count & (count - 1):
+        raise MeasureError(f"{count} noise samples; the record must be a power of two of at least 1024")
+    if not numpy.all(numpy.isfinite(samples)):
+        raise MeasureError("the noise record is not finite")
+    weights = sndr.window(count)
+    power = numpy.abs(numpy.fft.rfft(samples * weights)) ** 2
+    bins = counted_bins(count, tone_bin, rate, band)
+    counted = 2 * sum(power[index] for index in bins) / (count * numpy.sum(weights ** 2))
+    return math.sqrt(counted / counted_share(count, tone_bin, rate, band))
 
 
 def main(argv=None):

@@ -71,11 +71,18 @@ def failures(log, may_fail=()):
             and not (allowed and allowed.search(line))]
 
 
+def kept(log, may_fail=()):
+    """The figures of a log, less those in may_fail that a failure line names."""
+    named = failures(log)
+    return {key: value for key, value in figures(log).items()
+            if key not in may_fail or not any(re.search(rf"\b{re.escape(key)}\b", line) for line in named)}
+
+
 def run(text, folder, name, needed=(), timeout=3600, may_fail=()):
     """Runs one deck in its own folder; any error line, a bad exit or a missing figure fails it.
 
     An error line that names only figures listed in may_fail is let pass, for a deck whose other
-    figures are not used; those figures are then dropped.
+    figures are not used where they fail; the figures that such a line names are then dropped.
     """
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, f"{name}.sp")
@@ -94,7 +101,7 @@ def run(text, folder, name, needed=(), timeout=3600, may_fail=()):
     bad = failures(log, may_fail)
     if bad:
         raise MeasureError(f"{name}: {bad[0]}")
-    values = {key: value for key, value in figures(log).items() if key not in may_fail}
+    values = kept(log, may_fail)
     for key in needed:
         if key not in values or not math.isfinite(values[key]):
             raise MeasureError(f"{name}: no figure {key} in the log")

@@ -23,12 +23,18 @@ def write_parameters(path, params):
             handle.write(f"{name} {value!r}\n")
 
 
-def bits(image, folder, name, count, params=None, **stimulus):
-    """Runs the model and returns its bits after the reset is released; params None is the ideal loop."""
+def bits(image, folder, name, count, params=None, noise=False, **stimulus):
+    """Runs the model and returns its bits after the reset is released; params None is the ideal loop.
+
+    With noise, the model also writes the noise that it adds to each sample after the release
+    to NAME.noise in folder (read_noise reads it).
+    """
     arguments = ["vvp", "-n", image, f"+bits={count}", f"+out={name}.bits"]
     if params is not None:
         write_parameters(os.path.join(folder, f"{name}.params"), params)
         arguments.append(f"+abbdsm_params={name}.params")
+    if noise:
+        arguments.append(f"+abbdsm_noise={name}.noise")
     arguments += [f"+{key}={value!r}" for key, value in stimulus.items()]
     result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -40,3 +46,19 @@ def bits(image, folder, name, count, params=None, **stimulus):
     if len(stream) != count:
         raise MeasureError(f"vvp {name}: {len(stream)} bits where {count} were asked for")
     return stream
+
+
+def read_noise(path, count):
+    """The first count noise samples, volts, of a file that the model wrote with +abbdsm_noise."""
+    try:
+        with open(path) as handle:
+            words = handle.read().split()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise MeasureError(f"{path}: not a number") from None
+    if len(values) < count:
+        raise MeasureError(f"{path}: {len(values)} noise samples where {count} were asked for")
+    return values[:count]

@@ -65,6 +65,23 @@ Error: RHS "1e9 * (t_d_down - t_p1_down)" invalid
         self.assertEqual(len(decks.failures(self.LOG, ("t_d_up",))), 2)
 
 
+class Kept(unittest.TestCase):
+    LOG = """t_p1_up = 9.0e-06
+Error: measure  t_d_down  when(WHEN) : out of interval
+trip_mv = 0.5
+t_decide_ns = 2.5
+"""
+
+    def test_a_figure_that_may_fail_stays_unless_a_failure_names_it(self):
+        self.assertEqual(decks.kept(self.LOG, ("t_p1_up", "t_d_down", "t_decide_ns")),
+                         {"t_p1_up": 9e-6, "trip_mv": 0.5, "t_decide_ns": 2.5})
+        self.assertEqual(decks.kept("t_d_down = 3e-06\n" + self.LOG, ("t_d_down",))["trip_mv"], 0.5)
+        self.assertNotIn("t_d_down", decks.kept("t_d_down = 3e-06\n" + self.LOG, ("t_d_down",)))
+
+    def test_figures_not_listed_are_kept(self):
+        self.assertEqual(decks.kept("vn_uv = 3.1\n"), {"vn_uv": 3.1})
+
+
 class Figures(unittest.TestCase):
     def test_both_print_styles_and_the_last_value(self):
         log = "vn_uv = 2.9e+00\nugf_p2_900mv        =  6.9e+06\nvn_uv = 3.1\nnot a figure\n"
