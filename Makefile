@@ -96,7 +96,7 @@ $(PLOT_PYTHON):
 .PHONY: dc-transfer
 dc-transfer: tools $(PLOT_PYTHON)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
-	$(PLOT_PYTHON) scripts/dc_transfer.py --params build/signoff/abbdsm.sim.model/spec/model/tt/model.params \
+	$(PLOT_PYTHON) scripts/dc_transfer.py --params build/signoff/abbdsm.sim.model/spec/model/tt/model_seed1.params \
 		--points 101 --plot doc/dc_transfer.png
 
 .PHONY: model

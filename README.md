@@ -113,9 +113,10 @@ clock period. Each integrator keeps the charge on its summing node through the m
 error of its op-amp against its output, which carries the finite and varying gain, the offset
 and the output swing. The model bench runs the block simulations at the corner through the
 extracted integrators, writes the parameters, prints the noise budget and runs the model in
-Icarus for 2^16 bits. Its design note lists each parameter's source and what the model leaves
-out. The agree bench runs the modulator bench's deck and the model at 0.65, 0.9 and 1.15 V and
-compares their weighted means. The decimator is described in doc/decimator.rst.
+Icarus for 2^16 bits with three fixed noise seeds, the worst of which is the sndr figure. Its
+design note lists each parameter's source and what the model leaves out. The agree bench runs
+the modulator bench's deck and the noiseless model, with only the block decks that it uses, at
+0.65, 0.9 and 1.15 V and compares their weighted means. The decimator is described in doc/decimator.rst.
 
 `make dc-transfer` runs the model with its parameters from the model bench at tt and the
 decimator at 101 inputs from 0.4 to 1.4 V. At commit 6af4509 it gave an INL of at most 0.18 LSB
