@@ -5,6 +5,7 @@ from meas.table import MeasureError, crossings, read_columns, value_at
 
 FIRST_BIT = 33
 BIT_COUNT = 128
+HOLD = 100e-9
 
 
 def triangular_weights(count):
@@ -39,6 +40,12 @@ def read_bits(path, vdd, release="v(xdut.rstb)"):
         level = value_at(time, stream, edge)
         if 0.2 * vdd < level < 0.8 * vdd:
             raise MeasureError(f"bs is {level:.3f} V at the clk edge at {edge * 1e6:.3f} us, neither low nor high")
+        # the comparator holds its decision through p2, so a bit that flips as p1 falls was lost by
+        # the latch, in the circuit or in the solver, and the run does not measure the modulator
+        if edge + HOLD <= time[-1] and (value_at(time, stream, edge + HOLD) > vdd / 2) != (level > vdd / 2):
+            raise MeasureError(f"bs changes within {HOLD * 1e9:.0f} ns after the clk edge at {edge * 1e6:.3f} us, "
+                               "where the comparator must hold its decision, so the run does not measure the "
+                               "modulator")
         bits.append(int(level > vdd / 2))
     return bits, value_at(time, source, edges[-1]) if edges else None
 

@@ -105,6 +105,12 @@ class ReadBits(ScratchFile):
         with self.assertRaises(MeasureError):
             bitstream.read_bits(self.path, VDD)
 
+    def test_decision_lost_as_p1_falls_fails(self):
+        # bs high from 0.3 to 0.52 of each period: the bit at the clk fall is gone 20 ns later
+        stream_table(self.path, [1] * 160, high_window=(0.3, 0.52))
+        with self.assertRaisesRegex(MeasureError, "hold its decision"):
+            bitstream.read_bits(self.path, VDD)
+
     def test_edges_before_the_release_are_not_bits(self):
         stream_table(self.path, [0] * 160, release=RELEASE)
         read, _ = bitstream.read_bits(self.path, VDD)
