@@ -60,14 +60,14 @@ ccmprstb cmp_rstb 0 5f
 * bitstream wire and decimator input
 cbs d 0 10f
 
-* the modulator bench's step and reltol, which hold the wake latches
-.options reltol=1e-4
+* the modulator bench's settings, which hold the latch's decision as p1 falls
+.options reltol=1e-4 klu
 .control
 set num_threads=1
 
 * coarse ramp, 33 periods. The trip point is read from the count of decisions along the ramp,
 * which also averages any chatter near it.
-tran 10n 36.1u 0 1n
+tran 10n 36.1u 0 5n
 meas tran high_coarse integ v(d) from=3.02u to=36.02u
 let ones_coarse = high_coarse / (2 * half * 1u)
 if ones_coarse < 0.5 | ones_coarse > 32.5
@@ -84,7 +84,7 @@ alterparam mode = 1
 alterparam centre = $&centre
 alterparam fine_low = $&fine_low
 reset
-tran 10n 67.1u 0 1n
+tran 10n 67.1u 0 5n
 let centre = $centre_text
 let fine_low = $fine_low_text
 meas tran high_after_low integ v(after_low) from=3u to=67u
@@ -109,7 +109,7 @@ alterparam mode = 2
 alterparam up_level = $&over_up
 alterparam down_level = $&under_down
 reset
-tran 10n 10.6u 0 1n
+tran 10n 10.6u 0 5n
 
 * a decision that does not come keeps the -1, since a failed meas keeps the old value
 let t_d_up = -1

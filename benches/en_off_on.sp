@@ -38,9 +38,9 @@ xdut vin vrefp vrefn vcm vgnd ibias clk en bs vdda 0 abbdsm
 * decimator input and pin
 cbs bs 0 10f
 
-* 0.2 ns maximum step: at 1 ns the wake latches of the phase generator lose their state at
-* some crossings and a wake slips by a period, which the modulator bench does not see
-.tran 10n 6.7u 0 0.2n
+* the modulator bench's settings
+.options reltol=1e-4 klu
+.tran 10n 6.7u 0 5n
 .control
 set num_threads=1
 set wr_singlescale

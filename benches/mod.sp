@@ -36,10 +36,10 @@ xdut vin vrefp vrefn vcm vgnd ibias clk en bs vdda 0 abbdsm
 * decimator input and pin
 cbs bs 0 10f
 
-* 1 ns maximum step and reltol 1e-4. At the default reltol the wake latches of the phase generator
-* were lost in some runs, inside one accepted step at a clk rise, and the reset came back.
-.options reltol=1e-4
-.tran 10n 162.2u 0 1n
+* reltol 1e-4: at the default reltol the solver let the comparator's latch drop its decision as
+* p1 fell in some runs, which the circuit does not do at finer settings
+.options reltol=1e-4 klu
+.tran 10n 162.2u 0 5n
 .control
 set num_threads=1
 set wr_singlescale

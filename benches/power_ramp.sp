@@ -32,8 +32,8 @@ rclk clk_s clk 50
 xdut vin vrefp vrefn vcm vgnd ibias clk en bs vdda 0 abbdsm
 cbs bs 0 10f
 
-.options reltol=1e-4
-.tran 10n 172.2u 0 1n
+.options reltol=1e-4 klu
+.tran 10n 172.2u 0 5n
 .control
 set num_threads=1
 set wr_singlescale
