@@ -146,10 +146,13 @@ bs follows the decision. clk falling ends p1e first and then p1, and after a gap
 p2p or p2n, the DAC select of the bit.
 
 While en is low, each summing node is tied to vgnd and each integrator output to vcm with the
-op-amps off. After en rises, the integrators stay in reset until the second rising edge of clk,
-so that the op-amps wake with their summing nodes held. The first p1 starts at that edge, and
-the comparator stays clear through it, so the first bit after en is always 0. en must be held
-low until vdda is within its range.
+op-amps off, and the phase generator's clock halves are held, so nothing toggles. After en
+rises, the integrators stay in reset until the second rising edge of clk, so that the op-amps
+wake with their summing nodes held. The reset ends at that edge, a gap before the first p1, and
+the comparator stays clear through the first p1, so the first bit after en is always 0. en low,
+however short, clears the wake flags and restarts the whole sequence. An en edge close to a clk
+edge may be counted at that edge or at the next one, so the first p1 comes 1 to 2 periods
+after en rises. en must be held low until vdda is within its range.
 
 Blocks
 ------
@@ -175,9 +178,10 @@ Blocks
        NAND SR latch. cmp_rstb clears the latch and turns the preamplifier off. db is not a
        valid complement of d before the first decision, and only d is used.
    * - phases
-     - non-overlapping p1 and p2, early p1e, DAC selects p2p and p2n, all with complements, and
-       the wake sequence from en. cmp_rstb is low while en is low and rises in the first p2, so
-       the first bit after en is 0.
+     - non-overlapping p1 and p2 from a free-running pair of phases with long-channel delay
+       inverters, early p1e, DAC selects p2p and p2n, all with complements, and the wake
+       sequence from en in static flags that only en clears. cmp_rstb is low while en is low
+       and rises in the first p2, so the first bit after en is 0.
    * - bias
      - NMOS diode at ibias, mirrors of 5 uA to op-amp 1 and 2.5 uA to op-amp 2, cut by en
 

@@ -389,6 +389,107 @@ beyond 0.25 mV after large swings, the first decision after wake with a settled 
 disturbance of y2 of at most 5.7 mV when the preamplifier turns on in p2, and res_high_po making
 its thermal noise in .noise.
 
+Review of the signed-off modulator
+----------------------------------
+
+The modulator as first signed off (integ1 and integ2 drawn, the other blocks from their
+netlists) was read as netlists, benches, model and documents by three reviewers, one for the
+circuit, one for the verification and one for the cost of the simulations, each with scratch
+runs of its own. The SNDR code, the model's parameters, the weighted mean, the agreement bench
+and the decimator bench were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - CI took 94 to 101 minutes of its 120 on 8 cores, about 600 CPU-minutes, most of it in the
+       modulator runs of the mod and agree benches, and the phase generator was about 70 % of
+       each run. The same simulation ran twice across benches (mod and agree at the same corner
+       and input), and the block decks of the model ran once for each agree run.
+     - serious
+     - The phase generator was redrawn (S2). The modulator, wake and comparator benches run with
+       KLU and a 5 ns maximum step at reltol 1e-4, where a convergence record at the four
+       corners gives the same weighted mean as 0.25 ns runs. The default reltol is not adopted,
+       since the solver then let the comparator's latch drop its decision as p1 fell in some
+       runs, and a bit that flips within 100 ns of its clk fall now fails the run. The agree
+       bench runs only the decks that the noiseless model uses, no bench runs a deck twice, and
+       the planted integ2 fault reruns the capacitor ratio bench. The mod and agree benches
+       still run six of the same simulations, because the locked rows name both benches.
+     - The design note on simulation accuracy; the README's run-time table from the CI run.
+   * - S2
+     - The wake latches raced by less than a nanosecond and no bench measured it: two latches
+       opened 0.1 to 0.3 ns before two others shut at each clk rise, and one accepted time step
+       spanned the handover.
+     - serious
+     - A free-running pair of non-overlapping phases, gated by en, clocks static wake flags that
+       only en clears, and a flag of its own releases the reset a gap before the first p1 (design
+       note on the phase generator's timing margins).
+     - phases_timing (rows gap12_min, gap12_max, gap21_min, gap21_max, p1e_lead, wake_race at
+       every corner); the crossings record; en_off_on.
+   * - S3
+     - The model's SNDR used one noise seed, whose sequences carried 0.53 dB less in-band noise
+       than nominal.
+     - minor
+     - Three fixed seeds, the worst printed as sndr_db, with the realised in-band noise of each
+       beside the budget.
+     - The model bench (row sndr).
+   * - S4
+     - The folded op-amp noise took the lowest density from 100 kHz to 1 MHz, optimistic where
+       the density rises towards the loop's unity-gain frequency.
+     - minor
+     - The density of op-amp 1 is integrated through the closed loop of integrator 1 from half
+       the clock rate up. At tt the folded term rose from 4.55 to 9.58 uV (design note on the
+       model).
+     - The model bench (row sndr).
+   * - S5
+     - Integrator 2's settling error and the comparator's decision delay were never set in the
+       model.
+     - minor
+     - The settling error of integrator 2 comes from the int1_settle deck, where integrator 2
+       is integrator 1's load, and the decision delay from cmp_decide. Both are printed.
+     - The model bench's printout (param_settle2, param_t_decide_ns).
+   * - S6
+     - No row covered the vdda current with en low, and the current row left out the 10 uA
+       reference without saying so.
+     - minor
+     - An own row, standby_current, at most 1 uA. It is met at tt, ss_cold and ss_hot and
+       missed at ff_hot (8.0 uA), where the lvt output and floating PMOS of each op-amp leak.
+       Three attempts are recorded, none adopted, and the row stands in the pending list (design
+       note on standby current). The README and the datasheet say that the current row counts
+       vdda alone and what ibias does while en is low.
+     - en_off_on (row standby_current, every corner).
+   * - S7
+     - Only the PMOS stack's sink of op-amp 1 was watched for headroom.
+     - minor
+     - ota_headroom prints Vds less Vdsat of every current source of op-amp 1, the worst as an
+       own row of at least 50 mV.
+     - ota_headroom (row source_headroom, every corner).
+   * - S8
+     - The planted third Cs2 unit was caught only by the worst-corner SNDR (84.2 dB at ss_hot).
+     - minor
+     - A short bench reads a1, a2 and b2 from the extracted cells, with own rows within 1 % of
+       1/4, 1/4 and 1/8, and the fault is aimed at ratio_a2.
+     - cap_ratios (rows ratio_a1, ratio_a2, ratio_b2, every corner); the planted fault.
+   * - S9
+     - Nothing defined the wake latches at power-up with en high.
+     - minor
+     - The wake flags are cleared by their weak keepers while vdda ramps. A run with vdda ramped
+       in 10 us and en high started from reset, and its weighted mean was right from the first
+       bit (design note on power-up with en high). The datasheet keeps its requirement on en.
+     - ``make power-ramp``, a recorded run.
+   * - S10
+     - No run put the whole modulator under mismatch.
+     - minor
+     - ``make mismatch`` runs the modulator at tt, 0.65 and 1.15 V, 10 fixed-seed samples each
+       (design note on the modulator under mismatch).
+     - The recorded run.
+
 Open after this work
 --------------------
 

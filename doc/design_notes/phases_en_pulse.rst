@@ -38,3 +38,6 @@ always a 0, and the first decision on the input is taken in the second p1.
 
 Run: the same scratch run showed cmp_rstb rising at 2.525 us and 7.525 us, in the first p2
 after each wake.
+
+The wake latches were later replaced by static wake flags on a non-overlapping clock pair (see the
+note on the phase generator's timing margins).

@@ -29,3 +29,6 @@ in signoff/pending, have not been run.
 The first sizing also sat close to the limits at ff, 1.98 V, -40 C (gap 5.2 ns, p1e lead
 3.5 ns with L = 3 um for both delays). The delay devices are now L = 3.8 um for the gap and
 4.0 um for the p1e lead, which gives at least 8.4 ns and 5.0 ns at every corner.
+
+The wake latches were later replaced by static wake flags on a non-overlapping clock pair (see the
+note on the phase generator's timing margins).

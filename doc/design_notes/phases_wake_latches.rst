@@ -16,3 +16,6 @@ Fix: the second latch's output reaches the third latch through two L = 1 um inve
 1 ns), so the third latch has shut before its input moves. The fourth latch opens at the next
 clk rise, when the third is already stable. A run at tt with a 0.1 ns maximum step then showed
 rst falling and p1 starting at the second clk rise after en, as intended.
+
+The wake latches were later replaced by static wake flags on a non-overlapping clock pair (see the
+note on the phase generator's timing margins).

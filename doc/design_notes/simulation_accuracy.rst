@@ -1,10 +1,218 @@
 Simulation accuracy of the modulator bench
 ==========================================
 
-The modulator bench (mod) runs the transistor modulator for 162 us with a 1 ns maximum time
-step, the default trapezoidal method and the default reltol of 1e-3. Its figures are
-weighted means of 128 bits, and the agreement row holds the model to them within 0.005, so
-the bench's own error must stay well under that.
+The modulator bench (mod) runs the transistor modulator for 162 us with KLU, a 5 ns maximum
+time step and reltol 1e-4, and the agree bench runs the same deck. Its figures are weighted
+means of 128 bits, and the agreement row holds the model to them within 0.005, so the bench's
+own error must stay well under that. The wake bench (en_off_on) and the comparator bench
+(cmp_decide) use the same settings.
+
+Settings after the phase generator change
+-----------------------------------------
+
+With the phase generator redrawn (design note on its timing margins), the default reltol, KLU
+and a 2 ns maximum step were tried on the modulator bench, with 5 ns and 20 ns as well. Each
+run was a scratch copy of the bench with only its .options and .tran lines changed, on the
+netlists of commit 2adc341 (integ1 and integ2 extracted), at v_in = 1.15 V. CPU is the user
+time of ngspice for the whole 162 us run, taken while 8 to 15 other simulations shared the 8
+cores, so the figures compare with each other but read high against a quiet machine. A bit
+is lost where bs changes within 100 ns after the clk fall at which it is read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Weighted mean, tt
+     - Weighted mean, ss_cold
+     - Bits lost
+     - CPU a clock cycle, tt
+   * - reference: 0.25 ns, reltol 1e-4
+     - 0.748317
+     - 0.748798
+     - none
+     - 11.8 s
+   * - as signed off: 1 ns, reltol 1e-4
+     - 0.748317
+     - 0.748798
+     - none
+     - 4.27 s
+   * - KLU, 2 ns, reltol 1e-4
+     - 0.748317
+     - 0.748798
+     - none
+     - 2.72 s
+   * - KLU, 1 ns, default reltol
+     - 0.748317
+     - 0.748798
+     - none
+     - 2.67 s
+   * - KLU, 5 ns, reltol 1e-4 (adopted)
+     - 0.748317
+     - 0.748798
+     - none
+     - 2.14 s
+   * - KLU, 20 ns, reltol 1e-4
+     - 0.748317
+     - 0.748317
+     - none
+     - 1.84 s
+   * - KLU, 2 ns, reltol 3e-4
+     - lost
+     - 0.748558
+     - 1 at tt
+     - 2.07 s
+   * - 2 ns, default reltol
+     - lost
+     - lost
+     - 1 at tt, 1 at ss_cold
+     - 1.77 s
+   * - KLU, 2 ns, default reltol, method gear
+     - lost
+     - 0.748558
+     - 2 at tt
+     - 1.57 s
+   * - KLU, 5 ns, default reltol, trtol 1
+     - 0.748077
+     - 0.748317
+     - none
+     - 1.74 s
+   * - KLU, 2 ns, default reltol (netlist of commit 38f8a41)
+     - 0.747356
+     - 0.845433
+     - 9 at tt, 19 at ss_cold
+     - 1.62 s
+
+Every lost bit fell at the falling edge of p1, where the StrongARM's outputs precharge and the
+SR latch holds the decision. A run of the same deck at a 0.1 ns step and reltol 1e-4, with the
+latch nodes saved, shows the high output kicked up by 0.09 V and the latch outputs within 14 mV
+of the rails at that edge at tt and ss_cold, so the loss is the solver's and not the circuit's.
+Every run at reltol 1e-4 kept every bit, and every run with the
+default reltol and a 2 ns step lost some, with or without KLU and with method gear. The default
+reltol kept every bit with a 1 ns step, at the cost of reltol 1e-4 with a 2 ns step, and with a
+5 ns step and trtol 1, a fifth cheaper than the adopted setting. That last setting moved the
+means by one and two steps of the weighting and has only two runs behind it, so it is not
+adopted. The mean of a run that loses bits can still look right (tt, 0.747356), so the
+weighted-mean measurement now fails a run in which any read bit changes within 100 ns after its
+clk fall.
+
+The adopted setting, KLU with a 5 ns maximum step at reltol 1e-4, was then run at every corner
+of the record against the reference:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - v_in
+     - Reference, 0.25 ns, reltol 1e-4
+     - Adopted
+     - Difference
+     - CPU, reference
+     - CPU, adopted
+   * - tt
+     - 1.15 V
+     - 0.748317
+     - 0.748317
+     - 0
+     - 1918 s
+     - 347 s
+   * - ss_cold
+     - 1.15 V
+     - 0.748798
+     - 0.748798
+     - 0
+     - 1877 s
+     - 342 s
+   * - ss_hot
+     - 1.15 V
+     - 0.747596
+     - 0.747596
+     - 0
+     - 1808 s
+     - 321 s
+   * - ff_hot
+     - 1.15 V
+     - 0.744471
+     - 0.744471
+     - 0
+     - 1940 s
+     - 325 s
+   * - ss_cold
+     - 0.45 V
+     - 0.049279
+     - 0.049279
+     - 0
+     - 1859 s
+     - 332 s
+
+Every bit of the adopted runs equals the reference's, and no run lost a bit. The 20 ns step is
+as cheap but moved the mean at ss_cold by two steps of the weighting (0.00048), so 5 ns is kept.
+The run that loses its reset still fails, as does a run that loses a bit.
+
+The wake bench was run with the adopted setting against a 0.25 ns, reltol 1e-4 reference at the
+four corners on the same netlists. The wake times agree to 0.0001 period, the start figures to
+0.03 mV and the standby current to 0.003 uA, in 17 s of CPU against 83 s for the reference
+and about 100 s at its former 0.2 ns step. The comparator bench with the adopted setting,
+against the same reference:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip point, reference
+     - Trip point, adopted
+     - Hysteresis, reference
+     - Hysteresis, adopted
+     - Decision, reference
+     - Decision, adopted
+     - CPU, reference
+     - CPU, adopted
+   * - tt
+     - 0.476 mV
+     - 0.476 mV
+     - 0.000 mV
+     - 0.002 mV
+     - 1.17 ns
+     - 1.17 ns
+     - 481 s
+     - 119 s
+   * - ss_cold
+     - -0.413 mV
+     - -0.415 mV
+     - 0.000 mV
+     - 0.007 mV
+     - 2.06 ns
+     - 2.06 ns
+     - 485 s
+     - 119 s
+   * - ss_hot
+     - -0.413 mV
+     - 0.087 mV
+     - 0.000 mV
+     - -1.006 mV
+     - 2.55 ns
+     - 2.61 ns
+     - 470 s
+     - 113 s
+   * - ff_hot
+     - 0.419 mV
+     - 0.419 mV
+     - 0.000 mV
+     - 0.002 mV
+     - 0.83 ns
+     - 0.84 ns
+     - 483 s
+     - 115 s
+
+The comparator bench reads trip points on a 1 mV grid, and at ss_hot a decision within half a
+step of the trip point moved the reading by one step at both the adopted and the former setting
+(0.570 mV and -0.002 mV of hysteresis at 1 ns, reltol 1e-4). No other figure moved by more than
+0.07 ns or 0.01 mV. The former setting took 193 to 219 s of CPU a corner in the same conditions.
+
+Earlier settings
+----------------
+
+The records below were made with the phase generator as first signed off, whose wake latches
+raced by less than a nanosecond.
 
 Convergence
 -----------
