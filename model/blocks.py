@@ -294,8 +294,8 @@ class Corner:
         """The model's parameters and the figures behind them.
 
         Without noise, the parameters of the noiseless model alone (capacitor ratios, transfer
-        curves, settling, comparator), from model_blocks without its noise sweep, int1_settle
-        and cmp_decide. With it, also op-amp 1's in-band and folded noise, from model_blocks'
+        curves, settling, comparator), from model_blocks without its noise sweep, model_phases,
+        int1_settle and cmp_decide. With it, also op-amp 1's in-band and folded noise, from model_blocks'
         noise sweep, ota1_noise and int1_loop.
         """
         figures, params = {}, {name.replace("v_", "v"): value for name, value in self.levels.items()}
@@ -303,9 +303,10 @@ class Corner:
         for cell in INTEGRATORS:
             capacitors[cell] = read_cell_capacitors(self.netlist, cell)
             unit_sizes[cell] = charge_unit(capacitors[cell][1], cell)
-        blocks = self.deck("model_blocks", ["unit1_ff", "unit2_ff", "p1_ns", "p2_ns", "p1_lag_ns"],
+        blocks = self.deck("model_blocks", ["unit1_ff", "unit2_ff"],
                            {"unit1_w": unit_sizes["integ1"], "unit2_w": unit_sizes["integ2"],
                             "noise1": 1 if noise else 0})
+        blocks.update(self.deck("model_phases", ["p1_ns", "p2_ns", "p1_lag_ns"]))
 
         # capacitor ratios
         for cell, unit in (("integ1", blocks["unit1_ff"]), ("integ2", blocks["unit2_ff"])):

@@ -11,7 +11,7 @@ from tests.waveforms import exponential, write_table
 CELLS = os.path.join(os.path.dirname(__file__), "cases", "model_cells.spice")
 ENVIRONMENT = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": CELLS, "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
                "SIGNOFF_V_REFP": "1.4", "SIGNOFF_V_REFN": "0.4", "SIGNOFF_V_CM": "0.9", "SIGNOFF_V_GND": "0.5"}
-NOISY = ["model_blocks", "int1_settle", "cmp_decide", "ota1_noise", "int1_loop"]
+NOISY = ["model_blocks", "model_phases", "int1_settle", "cmp_decide", "ota1_noise", "int1_loop"]
 
 
 class FakeDecks:
@@ -37,7 +37,9 @@ class FakeDecks:
                 frequency = [1e3 * 10 ** (index / 20) for index in range(101)]
                 write_table(os.path.join(folder, "model_noise1.txt"), ["inoise_spectrum"],
                             [(f, 20e-9) for f in frequency])
-            return {"unit1_ff": 250.0, "unit2_ff": 125.0, "p1_ns": 495.0, "p2_ns": 480.0, "p1_lag_ns": 13.5}
+            return {"unit1_ff": 250.0, "unit2_ff": 125.0}
+        if name == "model_phases":
+            return {"p1_ns": 495.0, "p2_ns": 480.0, "p1_lag_ns": 13.5}
         if name == "int1_settle":
             rows = []
             for index in range(6000):
@@ -82,7 +84,7 @@ class Decks(unittest.TestCase):
         fake = FakeDecks()
         corner = self.corner(fake)
         params, figures = corner.parameters(noise=False)
-        self.assertEqual(corner.ran, ["model_blocks", "int1_settle", "cmp_decide"])
+        self.assertEqual(corner.ran, ["model_blocks", "model_phases", "int1_settle", "cmp_decide"])
         self.assertEqual(fake.params["model_blocks"]["noise1"], 0)
         self.assertNotIn("fold_uv", figures)
         self.assertAlmostEqual(params["settle1"] / math.exp(-480 / 40), 1.0, places=2)

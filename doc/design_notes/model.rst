@@ -57,7 +57,7 @@ from another run.
    * - settle1, settling error of integrator 1
      - int1_settle: the share of each full-scale step (0.25 V) still missing one p2 width after
        p2 rises, the worse of the two; the p2 width from the phase generator run in
-       benches/model_blocks.sp.
+       benches/model_phases.sp.
    * - settle2, settling error of integrator 2
      - int1_settle, from the same run: integrator 2 is integrator 1's load there (xload_rise,
        xload_fall), and in the same p2 its output steps by its DAC charge alone, b2 (vdac - vcm)
@@ -68,7 +68,7 @@ from another run.
      - cmp_decide: trip_mv and hyst_mv.
    * - t_decide_ns, delay from the clk rise to bs
      - the lag from the clk rise to p1 (p1_lag_ns, the phase generator run in
-       benches/model_blocks.sp) plus cmp_decide's t_decide_ns, p1 rising to d at 1 mV overdrive,
+       benches/model_phases.sp) plus cmp_decide's t_decide_ns, p1 rising to d at 1 mV overdrive,
        the worse way. Where cmp_decide finds no decision the model keeps its default of 10 ns
        and the bench prints a note saying so. The delay only places bs inside the period: the
        benches read bs at the clk fall, so it moves no bit.
@@ -161,7 +161,7 @@ same DC level, from en low through the same wake, and weighs bits 33 to 160 afte
 released in the same way. err is the difference of the two weighted means. The model runs
 without its noise sequences there, since the transistor run is noiseless, so the agree bench
 runs only the decks of the noiseless model: model_blocks with noise1=0, which leaves out its
-noise sweep, int1_settle and cmp_decide. It prints cpu_decks_s, the CPU of those decks.
+noise sweep, model_phases, int1_settle and cmp_decide. It prints cpu_decks_s, the CPU of those decks.
 
 .. list-table:: Decks of each bench, each run once in one bench run
    :header-rows: 1
@@ -171,10 +171,14 @@ noise sweep, int1_settle and cmp_decide. It prints cpu_decks_s, the CPU of those
      - model
      - agree
    * - model_blocks
-     - MIM units, transfer curves and swing, p2 width, p1 lag; with noise1=1 op-amp 1's
-       noise density
+     - MIM units, transfer curves and swing; with noise1=1 op-amp 1's noise density
      - yes, noise1=1
      - yes, noise1=0
+   * - model_phases
+     - p2 width, p1 lag, from the phase generator alone with its loads, so that the integrators'
+       sweeps carry no phase generator
+     - yes
+     - yes
    * - int1_settle
      - settle1, settle2
      - yes

@@ -200,10 +200,11 @@ make test             # unit tests, the layouts, signoff run on every configurat
 `make layout` builds the drawn cells alone. `make schematic` netlists the xschem top level,
 which a unit test compares with cells/abbdsm.spice. `make model` runs the model bench at
 `CORNER`, `make dec-sim` the decimator's bench and `make dec-flow` its flow. Outside CI,
-`make crossings` runs the shortest bench of each block and the modulator at the five crossings
-(about 100 minutes of CPU), `make dc-transfer` the model and the decimator from 0.4 to 1.4 V, and
-`make phases-equal` shows with netgen that the hand-written phase generator has the devices,
-nets and sizes of the generated netlist it replaced.
+`make crossings` runs the shortest bench of each block and the modulator at the five crossings,
+`make dc-transfer` the model and the decimator from 0.4 to 1.4 V, `make power-ramp` the
+modulator started by vdda ramping with en high, and `make mismatch` the modulator at tt under
+mismatch, 10 fixed-seed samples at 0.65 and 1.15 V. The last two run the configuration in
+records/ and are recorded in the design notes.
 CI runs `.ci/run`, which calls `make test`. SIGNOFF FAIL fails it, and SIGNOFF OPEN passes it
 while every failure stands in `signoff/pending`.
 
@@ -225,11 +226,13 @@ while every failure stands in `signoff/pending`.
 | dvalid | output | high for one clk period with each word |
 
 After en rises, the integrators stay in reset until the second rising edge of clk, so that the
-op-amps wake with their summing nodes held at vgnd. The first p1 starts at that edge. Through
-reset, p1e stays high, so the far plate of every sampling capacitor is held at vgnd as well. The
-comparator stays clear through that first p1, so the first bit after en is always 0. en low,
-however short, clears the whole wake sequence. Hold en low until vdda is within 1.62 to
-1.98 V: the wake latches are not defined while the supply ramps.
+op-amps wake with their summing nodes held at vgnd. The reset ends at that edge and the first
+p1 starts a gap later. Through reset and the first p1, p1e stays high, so the far plate of every
+sampling capacitor is held at vgnd as well. The comparator stays clear through that first p1,
+so the first bit after en is always 0. en low, however short, clears the whole wake sequence.
+Hold en low until vdda is within 1.62 to 1.98 V. With en high while vdda ramped in 10 us, the
+modulator still started from reset at tt, ss_cold and ff_hot (see the design note on power-up
+with en high), but that is a record of three runs and not a guarantee.
 
 ## Files
 
@@ -242,9 +245,10 @@ however short, clears the whole wake sequence. Hold en low until vdda is within 
 | rtl/ | the sinc3 decimator |
 | flow/ | the decimator's flow configuration and constraints |
 | crossings/ | the configuration of the five crossings, run by `make crossings` |
-| scripts/ | the tool check, the decimator's bench and flow scripts, the DC transfer, the datasheet table and area estimate, and the netlist flattener behind `make phases-equal` |
+| records/ | the configuration of the power ramp and mismatch records, run by `make power-ramp` and `make mismatch` |
+| scripts/ | the tool check, the decimator's bench and flow scripts, the DC transfer, the datasheet table and area estimate |
 | benches/ | ngspice decks, one a bench, and the Icarus benches |
-| meas/ | measurement code run after the decks: weighted mean, SNDR, drive ratio, settling time, noise contributors, wake figures and standby current; the command benches of current-source headroom and capacitor ratios |
+| meas/ | measurement code run after the decks: weighted mean, SNDR, drive ratio, settling time, noise contributors, wake figures and standby current, phase generator timing; the command benches of current-source headroom and capacitor ratios |
 | tests/ | unit tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | the datasheet, the decimator, the design review, the design notes, the crossings record and the plots |
