@@ -62,13 +62,13 @@ mod: tools
 bench: tools
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the shortest bench of each block, the comparator bench and the modulator at 0.45 and 1.35 V, at
-# the five crossings; outside ci, four simulations at a time, every figure printed and kept in
+# the shortest bench of each block, the comparator and phase generator benches and the modulator
+# at 0.45 and 1.35 V, at the five crossings; outside ci, every figure printed and kept in
 # build/crossings.log
 crossings: tools layout
 	@mkdir -p build
 	@status=0; $(SIGNOFF) sim crossings/abbdsm_crossings.toml int1_loop int2_loop int1_settle sw_ron \
-		ota1_drive ota1_noise en_off_on cmp_decide mod -j $(JOBS) > build/crossings.log 2>&1 || status=$$?; \
+		ota1_drive ota1_noise en_off_on cmp_decide phases_timing mod -j $(JOBS) > build/crossings.log 2>&1 || status=$$?; \
 	cat build/crossings.log; exit $$status
 
 # records outside ci: the modulator started by vdda ramping with en high, and the modulator

@@ -502,3 +502,77 @@ schematic. The decision time row was met at every crossing.
 
 A hysteresis of -1.00 mV is one step of the bench's 1 mV grid. The modulator and the other
 benches were not run again at the crossings with the preamplifier.
+
+Phase generator timing
+----------------------
+
+The phase generator bench joined ``make crossings`` with the phase generator of the design note
+on phase generator timing margins. It was run alone at the five crossings by ``signoff sim
+crossings/abbdsm_crossings.toml phases_timing -j 2`` at commit ded25c8 (the generator's netlist
+as at commit 2adc341), with integ1 and integ2 extracted and the generator, the comparator and
+the bias block from their netlists. Each run took 81 to 99 s on one core. Every row was met at
+every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - fast_cold
+     - fast_hot_low_supply
+     - slow_cold_high_supply
+     - slow_low_passives
+     - fast_high_passives
+   * - gap12_min_ns
+     - at least 5
+     - 7.48
+     - 14.51
+     - 9.78
+     - 19.34
+     - 7.48
+   * - gap12_max_ns
+     - at most 30
+     - 7.48
+     - 14.52
+     - 9.79
+     - 19.35
+     - 7.48
+   * - gap21_min_ns
+     - at least 5
+     - 8.00
+     - 14.99
+     - 9.92
+     - 19.28
+     - 8.00
+   * - gap21_max_ns
+     - at most 30
+     - 8.00
+     - 15.00
+     - 9.94
+     - 19.33
+     - 8.00
+   * - p1e_lead_ns
+     - at least 3
+     - 5.49
+     - 10.46
+     - 7.17
+     - 13.91
+     - 5.49
+   * - p2_width_ns
+     - none
+     - 486.7
+     - 475.2
+     - 482.8
+     - 467.0
+     - 486.7
+   * - race_ns
+     - at least 3
+     - 7.18
+     - 14.08
+     - 9.38
+     - 18.71
+     - 7.18
+
+The least race margin is that of cmp_rstb against the p1 before it at every crossing. The
+passives do not enter the generator, so fast_cold and fast_high_passives agree to within
+0.005 ns. The other benches were not run again at the crossings with this generator.
