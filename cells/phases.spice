@@ -22,12 +22,12 @@ xnb out b vssa vssa sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*
 cwstack stack vssa 1f
 .ends phases_nor2
 
-* wake flag: set while clockb and datab are both low, cleared only by en low. The clock device
+* wake flag: set while clockb and datab are both low, cleared only by clear. The clock device
 * sits next to q, so that its edges share no charge into q while the flag waits.
-.subckt phases_flag clockb datab en_b q qb vdda vssa
+.subckt phases_flag clockb datab clear q qb vdda vssa
 xsd stack datab vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsc q clockb stack vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xclr q en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclr q clear vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkp q qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so set and clear win
 xkn q qb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, and holds q low while vdda ramps
 xop qb q vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -53,9 +53,19 @@ cwpassed passed vssa 1f
 xck clk clkb vdda vssa phases_inv wp=1.2 wn=0.6 $ small for the 50 ohm source
 xen en en_b vdda vssa phases_inv
 
-* clock halves, both held low while en is low, so nothing toggles in standby
-xhigh clkb en_b clk_high vdda vssa phases_nor2
-xlow clk en_b clk_low vdda vssa phases_nor2
+* clear latch: set by en low, and released once en is high and its own delayed copy has risen.
+* A runt on en either sets it or does not, and once set it holds every flag clear for the whole
+* delay, so that no flag is left half cleared.
+xclrs en_b clear clearb vdda vssa phases_nor2
+xclrr reset clearb clear vdda vssa phases_nor2 wp=1.68 wn=0.84 $ drives every flag and both clock halves
+xclrd1 clear clear_1 vdda vssa phases_inv wp=0.42 wn=0.42 l=5
+xclrd2 clear_1 clear_2 vdda vssa phases_inv wp=0.42 wn=0.42 l=5
+xclrd3 clear_2 clear_lateb vdda vssa phases_inv l=0.5
+xclrrel en_b clear_lateb reset vdda vssa phases_nor2
+
+* clock halves, both held low while the flags are clear, so that no set stack fights a clear
+xhigh clkb clear clk_high vdda vssa phases_nor2
+xlow clk clear clk_low vdda vssa phases_nor2
 
 * free-running non-overlapping phases, each waits for the other to be done
 xg1 clk_high done2 phase1b vdda vssa phases_nand2
@@ -86,12 +96,12 @@ xdone2c done2_2 done2 vdda vssa phases_inv l=0.5
 * is still for at least a gap on either side of its clock. release ends the reset at the second
 * clk rise after en, a gap before the first p1, so that the op-amps take the charge that p1 draws.
 * run is set late in that p1, so that p1e, high through reset, has long risen.
-xwake1 phase2b en_b en_b wake1 wake1b vdda vssa phases_flag
-xwake2 phase1b wake1b en_b wake2 wake2b vdda vssa phases_flag
-xwake3 phase2b wake2b en_b wake3 wake3b vdda vssa phases_flag
-xrelease clkb wake3b en_b release releaseb vdda vssa phases_flag
-xrun late1b releaseb en_b run runb vdda vssa phases_flag
-xcmprun phase2b runb en_b cmp_run cmp_runb vdda vssa phases_flag
+xwake1 phase2b clear clear wake1 wake1b vdda vssa phases_flag
+xwake2 phase1b wake1b clear wake2 wake2b vdda vssa phases_flag
+xwake3 phase2b wake2b clear wake3 wake3b vdda vssa phases_flag
+xrelease clkb wake3b clear release releaseb vdda vssa phases_flag
+xrun late1b releaseb clear run runb vdda vssa phases_flag
+xcmprun phase2b runb clear cmp_run cmp_runb vdda vssa phases_flag
 
 * the comparator stays clear until the first p2, so that the first bit is a 0 and not the sign
 * of the release glitch on y2
@@ -121,7 +131,13 @@ xors releaseb rst rstb vdda vssa phases_driver wp=1 wn=0.42 $ 40 fF
 
 * wire estimates
 cwclkb clkb vssa 3f
-cwen_b en_b vssa 5f
+cwen_b en_b vssa 2f
+cwclear clear vssa 5f
+cwclearb clearb vssa 1f
+cwclear_1 clear_1 vssa 1f
+cwclear_2 clear_2 vssa 1f
+cwclear_lateb clear_lateb vssa 1f
+cwreset reset vssa 1f
 cwclk_high clk_high vssa 2f
 cwclk_low clk_low vssa 2f
 cwphase1b phase1b vssa 3f

@@ -146,13 +146,16 @@ bs follows the decision. clk falling ends p1e first and then p1, and after a gap
 p2p or p2n, the DAC select of the bit.
 
 While en is low, each summing node is tied to vgnd and each integrator output to vcm with the
-op-amps off, and the phase generator's clock halves are held, so nothing toggles. After en
-rises, the integrators stay in reset until the second rising edge of clk, so that the op-amps
-wake with their summing nodes held. The reset ends at that edge, a gap before the first p1, and
-the comparator stays clear through the first p1, so the first bit after en is always 0. en low,
-however short, clears the wake flags and restarts the whole sequence. An en edge close to a clk
-edge may be counted at that edge or at the next one, so the first p1 comes 1 to 2 periods
-after en rises. en must be held low until vdda is within its range.
+op-amps off, and the phase generator's clock halves are held, so that only its clk input
+stage switches. After en rises, the integrators stay in reset until the second rising edge of
+clk, so that the op-amps wake with their summing nodes held. The reset ends at that edge, a gap before the first p1, and
+the comparator stays clear through the first p1, so the first bit after en is always 0.
+
+en low sets a clear latch in the phase generator, which clears every wake flag and holds them
+clear for at least 10 ns, and the whole sequence starts again once en is high. A pulse on en too short to set the latch is ignored,
+and no pulse leaves the sequence part cleared. An en edge close to a clk edge may be counted at
+that edge or at the next one, so the first p1 comes 1 to 2 periods and a gap after en rises.
+en must be held low until vdda is within its range.
 
 Blocks
 ------

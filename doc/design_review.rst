@@ -490,6 +490,63 @@ and the decimator bench were found sound.
        (design note on the modulator under mismatch).
      - The recorded run.
 
+Review of the phase generator change
+------------------------------------
+
+The phase generator was redrawn on non-overlapping phases and static wake flags (design note on
+phase generator timing margins), so one reviewer who had no part in it got only the
+requirements, the plan's pins, clocking and rows, the changed plan, the datasheet's wake text,
+the generator's netlist and its timing bench, and hunted faults with concrete failing cases.
+The runs were transients of the generator alone with estimated loads, at ss 1.62 V -40 C and
+ff 1.98 V 85 C, reltol 1e-4 and a 0.1 or 0.05 ns step: the nominal wake and 8 us of running,
+en low pulses of 0 to 4 ns flat time in clk high and clk low, a fine pulse sweep in the first
+p1, en edges swept across the start of a clk rise at ss, and a flag held with its set stack and
+its clear both on at ss, ff, sf, fs and tt. The supply ramp, slow clk edges, a stopped clk, the
+fine sweeps at ff and the whole modulator were not run in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - A 0.6 ns en low pulse in the first p1 at ss_cold cleared some wake flags and not others.
+       With a 0.1 ns flat time wake2, release and run stayed set and the loop carried on with no
+       reset; with 0.15 ns only run stayed set and the DAC selects cycled through the reset.
+     - serious
+     - en low sets a clear latch that holds every flag clear for 10 to 16 ns and stops both
+       clock halves, so that no set stack fights a clear (design note on a short en low pulse).
+     - Generator runs at ss_cold and ff_hot with pulses of 0.3 to 2 ns, recorded in that note;
+       phases_timing and en_off_on restart after a 200 ns pulse at every corner.
+   * - P2
+     - When en falls during p2, p1e rises 0.16 ns before p2 and p2n fall at ss_cold, so they
+       overlap for about 1 ns above 10 % of vdda (0.5 ns at ff_hot). rst rises at the same time.
+     - minor
+     - None. It happens only as the modulator shuts down, with both integrators going into
+       reset, so the charge that the overlap moves is discarded.
+     - Not covered by a row.
+   * - P3
+     - With en crossing at the start of a clk rise at ss_cold, phase2 makes one short pulse that
+       sets wake1 and phase1 follows with no gap, so wake2's input moves about 1 ns before its
+       clock. The end state was clean and no output switched. With en just after that window the
+       first p1 comes 2.02 periods after en, where the datasheet said 1 to 2 periods. The changed
+       plan said that nothing toggles in standby, but clk's input inverter and the release
+       flag's clock device do.
+     - minor
+     - The datasheet now gives 1 to 2 periods and a gap (the wake rows allow 1.0 to 2.03
+       periods) and names what switches in standby. wake1 samples an asynchronous input by
+       design, and its flag is regenerative.
+     - wake1_first_p1 and wake2_first_p1 at every corner.
+
+Found sound in the same review: the gaps at ff (9.3 ns at least) and ss (15.5 to 18.5 ns), the
+p1e lead (7.0 ns at ff, 11.7 ns at ss), the first p1, p2 and DAC selects after en, p1e with no
+dip through reset, the bump on a waiting flag (153 mV at most, at ff) and the restart after
+en low pulses of 0.3 to 4 ns flat time at both corners.
+
 Open after this work
 --------------------
 

@@ -25,24 +25,26 @@ Fix
 The generator was redrawn around a free-running pair of non-overlapping phases, made as the p1
 and p2 gap was made before, and five static wake flags.
 
-* clk is split into a high half and a low half, both held low while en is low, so that
-  nothing toggles in standby. Each half starts its phase (phase1, phase2) once the other phase
+* clk is split into a high half and a low half, both held low while the flags are cleared, so
+  that in standby only clk's input inverter and the release flag's clock device toggle. Each half starts its phase (phase1, phase2) once the other phase
   is done, through two long-channel delay inverters and a sharpening inverter (L = 5 um for the
   gap after p1, 3.8 um for the gap after p2, whose path has more gates after its delay).
   phase1 has a late copy (late1, two L = 4 um inverters), which sets the p1e lead.
 * Each wake flag is set by a stack of two PMOS devices (its clock and the flag before it) and
-  cleared only by en low. A weak keeper (L = 1 um) holds it between. wake1 is set by phase2 with
+  cleared only by the clear latch, which en low sets (see the note on a short en low pulse). A
+  weak keeper (L = 1 um) holds it between. wake1 is set by phase2 with
   en high, wake2 by phase1, wake3 by phase2 again, release by clk high, run by late1 and cmp_run
-  by phase2. The input of every flag therefore changes while its own clock is off, at least a
-  gap away from either of its edges.
+  by phase2. Once en has been high for a period, the input of every flag changes while its own
+  clock is off, at least a gap away from either of its edges. wake1 samples en itself, which
+  may change at any time.
 * release ends the reset at the second clk rise after en, a gap before the first p1, as the
   latches did. p1 is the extended phase1 gated by wake3, so the first p1 comes at that clk rise.
   run is set late in the first p1. p1e is phase1 or not run, so it is high through reset and
   the first p1 with no dip, and run rises well inside it. p2 and the DAC selects are phase2 gated
   by run. cmp_rstb follows cmp_run, which sets in the first p2.
 
-The output drivers, the p2, p2p and p2n cores and the interface are unchanged. The generator has
-168 devices, where it had 201.
+The output drivers, the p2, p2p and p2n cores and the interface are unchanged. The generator had
+168 devices in this form, and has 186 with the clear latch, where it had 201.
 
 A first cut set run late in the first p1 and released rst from it. The en_off_on bench then gave
 y1 9.53 mV from vcm at the end of the first p1 at ss_hot (extracted, commit 3106a37), against
