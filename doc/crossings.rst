@@ -508,10 +508,11 @@ Phase generator timing
 
 The phase generator bench joined ``make crossings`` with the phase generator of the design note
 on phase generator timing margins. It was run alone at the five crossings by ``signoff sim
-crossings/abbdsm_crossings.toml phases_timing -j 2`` at commit ded25c8 (the generator's netlist
-as at commit 2adc341), with integ1 and integ2 extracted and the generator, the comparator and
-the bias block from their netlists. Each run took 81 to 99 s on one core. Every row was met at
-every crossing.
+crossings/abbdsm_crossings.toml phases_timing -j 2`` at commit 15752c4, with the clear latch of
+the note on a short en low pulse, integ1 and integ2 extracted and the generator, the comparator
+and the bias block from their netlists. Each run took 103 to 114 s on one core. Every row was
+met at every crossing. The same command at commit ded25c8, before the clear latch, gave every
+figure within 0.01 ns of these.
 
 .. list-table::
    :header-rows: 1

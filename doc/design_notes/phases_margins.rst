@@ -67,6 +67,8 @@ clock was at the wrong level.
 The figures below come from ``signoff sim signoff/abbdsm.toml phases_timing`` at the four
 corners and ``signoff sim crossings/abbdsm_crossings.toml phases_timing`` at the five crossings,
 on the netlist of commit 2adc341 (integ1 and integ2 extracted, the generator from its netlist).
+With the clear latch of the note on a short en low pulse, the same commands at commit 15752c4
+gave every figure of the table within 0.05 ns of these.
 Each gap is the shortest of the run, and the longest lies within 0.05 ns of it. Every row of the
 bench is met everywhere. The least margin is mostly that of cmp_rstb, which rises in the first p2,
 against the p1 before it, and so follows the p1 to p2 gap. In the last column, cmp names that
