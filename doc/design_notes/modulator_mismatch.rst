@@ -65,4 +65,5 @@ It comes from the bias mirrors that set both op-amps' tails and output stages. T
 sample, 109.2 uA, leaves the 250 uA limit of the specification far away.
 
 Ten samples bound a sigma only roughly (its own spread is about 24 %). No other corner and no
-other input was run under mismatch.
+other input was run under mismatch. The clear latch of the note on a short en low pulse was added
+to the phase generator after this run, which was not repeated with it.

@@ -208,6 +208,11 @@ step of the trip point moved the reading by one step at both the adopted and the
 (0.570 mV and -0.002 mV of hysteresis at 1 ns, reltol 1e-4). No other figure moved by more than
 0.07 ns or 0.01 mV. The former setting took 193 to 219 s of CPU a corner in the same conditions.
 
+The clear latch of the note on a short en low pulse was added to the phase generator after this
+record, and the record was not repeated with it. The latch is static once en is high. Every
+modulator run of CI uses the adopted setting, and the weighted mean fails any run that loses a
+bit or its reset.
+
 Earlier settings
 ----------------
 
