@@ -220,8 +220,8 @@ corner's unit capacitance and the extracted wiring between the same nets.
 
    Triangular-weighted mean of the bitstream against DC input, on transistors at tt (integrators
    extracted, cmp, phases and bias from their netlists), at the five inputs of function_tt. Made
-   by ``doc/plots/weighted_mean.py`` from the mod bench's runs in the CI run of commit 1268ddf.
-   The largest error from (vin - 0.4 V)/1.0 V is 0.0022, at 1.15 V.
+   by ``doc/plots/weighted_mean.py`` from the mod bench's runs in the CI run of commit 1131232.
+   The largest error from (vin - 0.4 V)/1.0 V is 0.0017, at 0.65, 0.9 and 1.15 V.
 
 .. figure:: int1_loop.png
 
@@ -253,11 +253,9 @@ above vssa, and the mirrors carry no current. The reference source may stay on t
 
 standby_current is the mean vdda current while en is low and clk runs, over half a clk period
 centred on a clk fall (0.25 to 0.75 us of the en_off_on bench). The window holds one clock edge
-and equal times at both clock levels. The figures below come from
-``signoff sim signoff/abbdsm.toml en_off_on --corner CORNER`` with the bench of commit 035816a
-(the whole modulator on transistors, integ1 and integ2 extracted, cmp, phases and bias from
-their netlists). At tt they come from ``python3 -m meas.wake`` on the waveforms of a run of
-the same deck made before that commit.
+and equal times at both clock levels. The figures below come from the en_off_on bench in the
+CI run of commit 1131232 (the whole modulator on transistors, integ1 and integ2 extracted, cmp,
+phases and bias from their netlists).
 
 .. list-table::
    :header-rows: 1
@@ -266,16 +264,16 @@ the same deck made before that commit.
      - vdda current, en low
      - ibias pin, en low
    * - tt
-     - 0.189 uA
+     - 0.096 uA
      - 3.9 mV
    * - ss_cold
-     - 0.098 uA
+     - 0.020 uA
      - 3.9 mV
    * - ss_hot
-     - 0.211 uA
+     - 0.126 uA
      - 5.8 mV
    * - ff_hot
-     - 8.30 uA
+     - 8.05 uA
      - 3.8 mV
 
 The standby_current row allows at most 1 uA, which ff_hot misses. There each op-amp's output
@@ -291,7 +289,8 @@ simulations at each corner: the capacitor ratios and parasitic capacitances read
 extracted integrators, each op-amp's input error against its output over the whole swing, the
 settling error of integrator 1, the comparator's trip point and hysteresis, and kT/C and op-amp 1
 noise as seeded sequences. The op-amp noise is an estimate from .noise, in band from op-amp 1's
-noise bench and the white floor folded by the loop bandwidth. The input is a coherent sine of
+noise bench, and folded from op-amp 1's density through integrator 1's closed loop, integrated
+from 500 kHz, where the band that folds begins. The input is a coherent sine of
 -3 dBFS near 500 Hz, and the record is 2^16 bits after 1,024. The bits are mapped to +1 and -1
 under a 4-term Blackman-Harris window, the tone takes its bin and five bins either side, and
 noise and distortion are summed from bin 6 to 2 kHz.
@@ -306,52 +305,60 @@ noise and distortion are summed from bin 6 to 2 kHz.
      - quantisation
      - budget total
      - budget SNDR
-     - model SNDR
+     - realised noise, three seeds
+     - model SNDR, worst seed
    * - tt
      - 5.61 uV
      - 3.35 uV
-     - 4.55 uV
+     - 9.58 uV
      - 4.56 uV
-     - 9.18 uV
-     - 88.7 dB
-     - 89.5 dB
+     - 12.46 uV
+     - 86.1 dB
+     - 10.75 to 12.31 uV
+     - 86.4 dB
    * - ss_cold
      - 4.66 uV
      - 2.96 uV
-     - 3.88 uV
+     - 8.50 uV
      - 4.56 uV
-     - 8.14 uV
-     - 89.8 dB
-     - 90.2 dB
+     - 11.11 uV
+     - 87.1 dB
+     - 9.41 to 10.75 uV
+     - 87.3 dB
    * - ss_hot
      - 5.77 uV
      - 3.51 uV
-     - 4.69 uV
+     - 10.31 uV
      - 4.56 uV
-     - 9.40 uV
-     - 88.5 dB
-     - 89.1 dB
+     - 13.14 uV
+     - 85.6 dB
+     - 11.44 to 13.08 uV
+     - 85.7 dB
    * - ff_hot
      - 6.52 uV
      - 3.61 uV
-     - 5.05 uV
+     - 9.61 uV
      - 4.56 uV
-     - 10.09 uV
-     - 87.9 dB
-     - 88.3 dB
+     - 12.99 uV
+     - 85.7 dB
+     - 11.24 to 12.94 uV
+     - 86.0 dB
 
 The budget columns are the in-band error at the input, printed by the model bench from the
 corner's capacitors and .noise figures and the ideal loop's quantisation noise (model/budget.py).
-84 dB allows 15.8 uV. The worst corner, ff_hot, gives 88.3 dB against the specification's 84 dB.
-The 90 dB stretch figure is met at ss_cold only. Without its noise sequences the model gives 94.5
-to 94.8 dB, and the ideal loop 94.8 dB, so kT/C on Cs1 and op-amp 1 noise set the figure. The
-figures come from the model bench in the CI run of commit 1268ddf.
+The realised noise is the in-band rms of the three seeds' noise records at the input, against
+the budget's noise without quantisation. 84 dB allows 15.8 uV. The worst corner, ss_hot, gives
+85.7 dB against the specification's 84 dB, and the 90 dB stretch figure is met at no corner.
+Op-amp 1's folded noise is the largest term. Without its noise sequences the model gives 93.8
+to 95.0 dB, and the ideal loop 94.8 dB. The figures come from the model bench in the CI run of
+commit 1131232.
 
 .. figure:: spectrum.png
 
-   Output spectrum of the model at ff_hot, the worst corner, -3 dBFS near 500 Hz, 2^16 bits
-   under a 4-term Blackman-Harris window, in dB against a full-scale sine. Made by
-   ``doc/plots/spectrum.py`` from the model bench's bitstream of the CI run of commit 1268ddf.
+   Output spectrum of the model at ss_hot, the worst corner, with its worst noise seed, -3 dBFS
+   near 500 Hz, 2^16 bits under a 4-term Blackman-Harris window, in dB against a full-scale sine.
+   Made by ``doc/plots/spectrum.py`` from the model bench's bitstream of the CI run of commit
+   1131232.
 
 Model and transistors
 ---------------------
@@ -370,11 +377,11 @@ sequences here, because the transistor run is noiseless.
      - 0.9 V
      - 1.15 V
    * - tt
-     - 0.00072
+     - 0.00048
+     - 0.00048
      - 0.00024
-     - 0.00072
    * - ss_cold
-     - 0.00024
+     - 0
      - 0.00024
      - 0.00048
    * - ss_hot
@@ -382,12 +389,12 @@ sequences here, because the transistor run is noiseless.
      - 0.00024
      - 0.00048
    * - ff_hot
-     - 0.00048
+     - 0.00072
      - 0.00072
      - 0.00168
 
 The specification allows 0.005 at each point. The figures come from the agree bench in the CI
-run of commit 1268ddf. The triangular weights add up to 4160, so a weighted mean moves in steps
+run of commit 1131232. The triangular weights add up to 4160, so a weighted mean moves in steps
 of 0.00024 (a bit at the middle of the window weighs 0.0154), and most points differ by one to
 three such steps. The largest, at ff_hot and 1.15 V, follows op-amp 1's offset of 4.3 mV there, which
 the model takes from its transfer curve.
@@ -440,7 +447,7 @@ derate.
      - 0
      - dec_route_violations, at most 0
 
-The figures come from the dec_sim and dec_flow benches in the CI run of commit 1268ddf. The
+The figures come from the dec_sim and dec_flow benches in the CI run of commit 1131232. The
 kit has no Liberty file of the cells at 1.62 V or 1.98 V, so the slow corner is ss at 1.60 V
 (-40 C and 100 C) and the fast corner ff at 1.95 V and -40 C, the nearest that it has. The
 flow placed 961 cells, 161 of them flip-flops.

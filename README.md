@@ -38,16 +38,17 @@ with `vdac` = 1.4 V when d = 1 and 0.4 V otherwise.
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 1268ddf on a clean clone with an empty HOME
+The figures below come from the `.ci/run` of commit 1131232 on a clean clone with an empty HOME
 (ngspice 45, sky130A, Icarus Verilog 13). integ1 and integ2 are simulated from their drawn
 layouts, extracted with capacitance only. The comparator, the phase generator and the bias
 block are not drawn and are simulated from their netlists, with junction areas and estimated
-wire loads, which is why signoff labels every row "on the schematic". The view column names the
-netlist of the block that each row judges. The two offset rows are simulated on the schematic,
-as the specification asks. The SNDR is a figure of the model, whose parameters come from block
-simulations at the same corner. Each figure is the worst of the four corners. In that run the
-last line of signoff was SIGNOFF PASS for abbdsm (28 of 28 rows, 3 of 3 planted faults), integ1
-and integ2.
+wire loads, which is why signoff labels every transistor row "on the schematic". The view
+column names the netlist of the block that each row judges. The two offset rows are simulated
+on the schematic, as the specification asks. The SNDR is a figure of the model, whose
+parameters come from block simulations at the same corner. Each figure is the worst of the four
+corners. In that run signoff gave SIGNOFF PASS for integ1 and integ2 and SIGNOFF OPEN for
+abbdsm, where 38 of 39 rows were met, the standby current row is open in `signoff/pending`, and
+3 of 3 planted faults were caught. abbdsm is therefore not signed off.
 
 | row | specification | figure | worst at | view |
 |---|---|---|---|---|
@@ -58,9 +59,9 @@ and integ2.
 | peak_sink, sunk peak over quiescent | at least 5 | 6.89 | ff_hot | extracted |
 | offset_sigma, op-amp 1, 40 samples at tt | at most 2 mV | 1.25 mV | tt | schematic |
 | dc_115, weighted mean at 1.15 V | 0.73 to 0.77 | 0.7445 to 0.7486 | ff_hot | modulator |
-| sndr, -3 dBFS near 500 Hz, 2 kHz band | at least 84 dB | 88.3 dB | ff_hot | model |
+| sndr, -3 dBFS near 500 Hz, 2 kHz band, worst of three noise seeds | at least 84 dB | 85.7 dB | ss_hot | model |
 | current, analog supply at tt | at most 250 uA | 100.7 uA | tt, 0.45 V | modulator |
-| function_tt, error of the weighted mean, 5 inputs | at most 0.02 | 0.0022 | tt, 1.15 V | modulator |
+| function_tt, error of the weighted mean, 5 inputs | at most 0.02 | 0.0017 | tt, 0.65 V | modulator |
 | function_corners, error, 3 inputs | at most 0.02 | 0.0055 | ff_hot, 1.15 V | modulator |
 | agreement, model against transistors, 3 inputs | at most 0.005 | 0.0017 | ff_hot, 1.15 V | model and modulator |
 | dec_mismatches, decimator words that differ from the reference | 0 | 0 of 174 | | RTL |
@@ -70,69 +71,64 @@ and integ2.
 | dec_slack_fast, worst slack, fast, 5 % derate | at least 0 ns | 0.116 ns | | routed |
 | dec_route_violations | 0 | 0 | | routed |
 | stack_headroom, class-AB PMOS stack sink Vds (own row) | at least 100 mV | 471 mV | ss_cold | extracted |
+| source_headroom, op-amp 1 current sources, Vds less Vdsat (own row) | at least 50 mV | 51.8 mV | ff_hot | extracted |
+| gap12_min and gap12_max, p1 falling to p2 rising (own rows) | 5 to 30 ns | 10.2 to 19.3 ns | ff_hot, ss_hot | schematic |
+| gap21_min and gap21_max, p2 falling to p1 rising (own rows) | 5 to 30 ns | 9.50 to 19.3 ns | ff_hot, ss_hot | schematic |
+| p1e_lead, p1e falling ahead of p1 (own row) | at least 3 ns | 7.27 ns | ff_hot | schematic |
+| wake_race, least race margin of the wake sequence (own row) | at least 3 ns | 9.67 ns | ff_hot | schematic |
 | switch_tau, (Ron + 1 kohm) x Cs1 (own row) | at most 40 ns | 11.3 ns | ss_cold | extracted |
 | noise_ota1, op-amp 1 input noise, 92 Hz to 2 kHz (own row) | at most 5 uV | 3.61 uV | ff_hot | extracted |
-| wake1_first_p1, en rising to the first p1 (own row) | 1.0 to 2.03 periods | 1.1016 to 1.1035 | ss_hot | modulator |
-| wake2_first_p1, the same after a short en low pulse (own row) | 1.0 to 2.03 periods | 1.7016 to 1.7035 | ss_hot | modulator |
-| wake_y1_start, y1 from vcm after the first p1 (own row) | at most 5 mV | 1.54 mV | ss_hot | modulator |
-| wake_y2_start, y2 from vcm after the first p1 (own row) | at most 5 mV | 1.07 mV | ff_hot | modulator |
-| bs_en_low, bitstream while en is low (own row) | at most 0.1 V | 0.0007 V | ss_cold | modulator |
-| cmp_decide_time, decision at 1 mV overdrive (own row) | at most 20 ns | 2.55 ns | ss_hot | schematic |
-| cmp_trip_sigma, comparator trip point, 20 samples at tt (own row) | at most 20 mV | 6.19 mV | tt | schematic |
-| sndr_stretch | at least 90 dB | 88.3 dB, missed | ff_hot | model |
+| wake1_first_p1, en rising to the first p1 (own row) | 1.0 to 2.03 periods | 1.1104 to 1.1217 | ss_hot | modulator |
+| wake2_first_p1, the same after a short en low pulse (own row) | 1.0 to 2.03 periods | 1.7104 to 1.7217 | ss_hot | modulator |
+| wake_y1_start, y1 from vcm after the first p1 (own row) | at most 5 mV | 1.66 mV | ff_hot | modulator |
+| wake_y2_start, y2 from vcm after the first p1 (own row) | at most 5 mV | 1.36 mV | tt | modulator |
+| bs_en_low, bitstream while en is low (own row) | at most 0.1 V | 0.0001 V | ff_hot | modulator |
+| standby_current, vdda current while en is low (own row) | at most 1 uA | 8.05 uA, missed | ff_hot | modulator |
+| cmp_decide_time, decision at 1 mV overdrive (own row) | at most 20 ns | 2.45 ns | ss_hot | schematic |
+| cmp_trip_sigma, comparator trip point, 20 samples at tt (own row) | at most 20 mV | 8.48 mV | tt | schematic |
+| ratio_a1, Cs1/Ci1 (own row) | 0.2475 to 0.2525 | 0.25047 to 0.25060 | ff_hot | extracted |
+| ratio_a2, Cs2/Ci2 (own row) | 0.2475 to 0.2525 | 0.25072 to 0.25093 | ff_hot | extracted |
+| ratio_b2, Cd2/Ci2 (own row) | 0.12375 to 0.12625 | 0.12569 to 0.12590 | ff_hot | extracted |
+| sndr_stretch | at least 90 dB | 85.7 dB, missed | ss_hot | model |
 | offset_sigma_stretch | at most 1.2 mV | 1.25 mV, missed | tt | schematic |
 
 The drive ratios divide the peak output current by the whole supply current of op-amp 1 at
 rest (59 uA at tt), not by the output stage's quiescent current alone (about 24 uA), so they
 are the harder figures. The current row counts the current from vdda alone. The 10 uA
 reference that the bench sources into ibias flows through the bias block's NMOS diode to vssa
-and is not part of it. The noise figure is a .noise estimate of op-amp 1 with integrator 1
-frozen in p2, since ngspice has no periodic noise analysis and its devices are silent in
-transient, and the model's noise sequences are sized from the same kind of estimate.
+and is not part of it, and the same holds for the standby current row. The noise figure is a
+.noise estimate of op-amp 1 with integrator 1 frozen in p2, since ngspice has no periodic noise
+analysis and its devices are silent in transient. The model's noise sequences are sized from
+the closed-loop density of the same kind of estimate.
 
-The four planted faults are caught. A third Cs2 unit in integrator 2, drawn and in its
-schematic, moved a2 to 3/8, and the model's SNDR fell to 80.3 dB at ss_cold (84.2 dB at
-ss_hot, 81.6 and 82.1 dB at tt and ff_hot), so the sndr row failed on its worst corner alone.
-That fault is now aimed at the ratio_a2 row of the short capacitor ratio bench (see below).
-A wake latch clocked like its neighbour moves the first p1 to 0.10 periods after en at every
-corner. A metal3 track set too close to the MIM units fails Magic's DRC. The decimator with its
-clamp left out gives 9 words that differ from the reference.
+The model's SNDR over its three seeds was 85.96 to 86.72 dB at ff_hot, and the worst seeds gave
+86.41 dB at tt, 87.25 dB at ss_cold and 85.67 dB at ss_hot. At ff_hot its noise budget is
+12.2 uV in the band for 85.7 dB, and the three records realised 11.2 to 12.9 uV.
 
-The comparator's StrongARM alone spread its trip point with a sigma of 69 mV, and larger input
-pairs made its decisions depend on the kick into y2. A resistor-loaded preamplifier now sets the
-offset and takes the latch's kick on two equal loads (see the design note on comparator offset).
-No row runs the whole modulator with mismatch.
-
-Five own rows were added after that run and have no CI figure yet. Their figures come from
-`signoff sim signoff/abbdsm.toml BENCH --corner CORNER` at each of the four corners with the
-benches of commit 035816a. At tt the standby figures come from `python3 -m meas.wake` on the
-waveforms of that corner's en_off_on run, made with the same deck before the commit.
-
-| row | specification | figure | worst at | view |
-|---|---|---|---|---|
-| standby_current, vdda current while en is low (own row) | at most 1 uA | 8.30 uA, missed | ff_hot | modulator |
-| source_headroom, op-amp 1 current sources, Vds less Vdsat (own row) | at least 50 mV | 51.8 mV | ff_hot | extracted |
-| ratio_a1, Cs1/Ci1 (own row) | 0.2475 to 0.2525 | 0.25047 to 0.25060 | ff_hot | extracted |
-| ratio_a2, Cs2/Ci2 (own row) | 0.2475 to 0.2525 | 0.25072 to 0.25093 | ff_hot | extracted |
-| ratio_b2, Cd2/Ci2 (own row) | 0.12375 to 0.12625 | 0.12569 to 0.12590 | ff_hot | extracted |
-
-The standby current is 0.098 to 0.211 uA at the other three corners. At ff_hot each op-amp's
+The standby current is 0.020 to 0.126 uA at the other three corners. At ff_hot each op-amp's
 lvt output PMOS leaks into its output, which reset holds at vcm, and the row stands in
-`signoff/pending` (see the design note on standby current). source_headroom is met by 1.8 mV at
-ff_hot, where the class-AB top source xmtop keeps 51.8 mV. Every other source keeps at least
-124 mV at every corner (xmrefn at ss_cold). No crossing was run with these benches. The
-capacitor ratios count the MIM units at the corner's unit capacitance and the extracted wiring
-between the same nets.
+`signoff/pending` after three recorded attempts (see the design note on standby current).
+source_headroom is met by 1.8 mV at ff_hot, where the class-AB top source xmtop keeps 51.8 mV.
+The capacitor ratios count the MIM units at the corner's unit capacitance and the extracted
+wiring between the same nets.
 
-With the third Cs2 unit applied to a copy of commit 035816a and `make layout` run there, the
-capacitor ratio bench read a2 = 0.37584 to 0.37609 over the four corners, outside the ratio_a2
-row at each (`signoff sim`, not the fault check of `signoff run`).
+The planted faults are caught. A third Cs2 unit in integrator 2, drawn and in its schematic,
+reads a2 = 0.37584 to 0.37609 and fails ratio_a2 at every corner. A wake flag clocked like its
+neighbour moves the first p1 to 0.11 to 0.12 periods after en and fails wake1_first_p1 at every
+corner. A metal3 track set too close to the MIM units fails Magic's DRC of integ1 (128 errors).
+The decimator with its clamp left out gives 9 words that differ from the reference.
 
-The shortest bench of each block and the modulator at 0.45 and 1.35 V were also run at the
-five crossings of process, supply, temperature and passives, outside CI, with every row met
-(`make crossings`, recorded in doc/crossings.rst). The comparator bench joined them with the
-preamplifier and was run at the crossings alone, with its row met. The modulator was not run
-there again with the preamplifier, and the model and the decimator were never run there.
+Under mismatch, `make mismatch` ran the modulator at tt, 10 fixed-seed samples at each of 0.65
+and 1.15 V, outside CI. The weighted mean spread with a sigma of 0.0013 at both inputs, the
+largest error was 0.0029 and the vdda current was at most 109.2 uA (design note on the
+modulator under mismatch). That run was made before the phase generator's clear latch.
+
+The shortest bench of each block, the comparator bench, the phase generator bench and the
+modulator at 0.45 and 1.35 V were also run at the five crossings of process, supply,
+temperature and passives, outside CI (`make crossings`, recorded in doc/crossings.rst). Every
+row was met there. The phase generator bench was run there with the clear latch, the comparator
+bench with the preamplifier, and the other benches before both. The model and the decimator
+were never run at the crossings.
 
 ## Model and decimator
 
@@ -247,7 +243,7 @@ with en high), but that is a record of three runs and not a guarantee.
 | flow/ | the decimator's flow configuration and constraints |
 | crossings/ | the configuration of the five crossings, run by `make crossings` |
 | records/ | the configuration of the power ramp and mismatch records, run by `make power-ramp` and `make mismatch` |
-| scripts/ | the tool check, the decimator's bench and flow scripts, the DC transfer, the datasheet table and area estimate |
+| scripts/ | the tool check, the decimator's bench and flow scripts, the DC transfer, the datasheet table and area estimate, and the run-time table |
 | benches/ | ngspice decks, one a bench, and the Icarus benches |
 | meas/ | measurement code run after the decks: weighted mean, SNDR, drive ratio, settling time, noise contributors, wake figures and standby current, phase generator timing; the command benches of current-source headroom and capacitor ratios |
 | tests/ | unit tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
@@ -256,27 +252,39 @@ with en high), but that is a record of three runs and not a guarantee.
 
 ## Run time
 
-The modulator bench runs with a 1 ns maximum time step at reltol 1e-4, since at the default
-reltol the wake latches were lost in some runs (see the design note on simulation accuracy).
-In the `.ci/run` of commit 1268ddf one modulator run (162 us at one DC input, integrators
-extracted) took 12 to 13.5 minutes, and the comparator bench, which runs the phase generator for
-about 110 us at the same settings, 3.5 to 3.9 minutes. These times run from the first file of
-each run's folder to its last, and each run is one process on one core.
+The modulator bench runs the transistor modulator for 162 us with KLU, a 5 ns maximum time step
+and reltol 1e-4 (see the design note on simulation accuracy). The figures below come from the
+`.ci/run` of commit 1131232 on a clean clone with an empty HOME, on 8 cores with nothing else
+running. It took 47 min 16 s and 361.7 minutes of CPU (21,570 s user and 130 s system, from
+`/usr/bin/time -v`). CI's aims of 180 minutes of CPU and 30 minutes on 8 cores are not met.
 
-That CI run took 93 min 59 s on 8 cores, and CI's aim of 30 minutes is not met. The modulator
-configuration's rows took 4381 s, and its runs added up to about 570 minutes:
+The run times of each bench come from `python3 scripts/run_times.py` on the run folders, from
+the first file of each run's folder to its last. Each run is one ngspice or Icarus process on
+one core, with eight at a time, and the runs add up to 359.4 minutes.
 
-| bench | runs | minutes, all runs | longest run |
+| bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| agree | 12 | 250 | 22.4 |
-| mod | 14 | 179 | 13.5 |
-| cmp_decide | 24 | 89 | 3.9 |
-| model | 4 | 36 | 10.6 |
-| the other eleven | 74 | 16 | 3.6 |
+| agree | 12 | 145.9 | 13.6 |
+| mod | 14 | 104.2 | 9.0 |
+| cmp_decide | 24 | 53.5 | 2.5 |
+| model | 4 | 31.4 | 8.1 |
+| phases_timing | 4 | 8.2 | 2.3 |
+| int1_settle | 4 | 7.4 | 2.2 |
+| dec_flow | 1 | 4.6 | 4.6 |
+| en_off_on | 4 | 1.4 | 0.4 |
+| int1_loop | 8 | 1.3 | 0.2 |
+| int2_loop | 8 | 0.8 | 0.1 |
+| the other seven | 61 | 0.9 | 0.1 |
 
-Each agree run simulates the transistor modulator and then the model's block benches, so it
-takes longer than a mod run, and the twelve of them are 44 % of the total. The comparator bench
-is long because it clocks the comparator with the whole phase generator. The planted faults
-took 1221 s after the rows, most of it the model bench at four corners on the patched
-integrator 2 (the fault now reruns the capacitor ratio bench, about 1 s a corner), and the unit tests, the layouts and both integrator configurations took about two
-minutes.
+One modulator run at tt and 1.15 V took 6.88 minutes, 2.55 s of CPU a clock cycle, and the 14
+mod runs took 6.3 to 9.0 minutes. Each agree run simulates the same modulator deck at its DC
+point and then the block benches of the model at its corner: of the 145.9 minutes, the
+modulator took 89.5, the comparator bench 26.7, the settling bench 16.8 and the two block decks
+12.7. Six of agree's twelve modulator runs are at a DC point and corner that mod also runs, and
+every agree run repeats the block benches that the model bench runs at its corner, since the
+benches share no results. The comparator bench takes 2.2 minutes a run because it clocks the
+comparator with the whole phase generator, and its 20 mismatch samples run it 20 times.
+
+The modulator configuration's rows took 2736 s of the wall time and its three planted faults
+44 s. The unit tests, the layouts and both integrator configurations took the rest, about
+one minute.
