@@ -13,7 +13,10 @@ Run
 whole modulator (integ1 and integ2 extracted, the other blocks from their netlists) at 1.15 V
 in, vdda ramped by a PWL source, en tied to vdda through 50 ohm, the bench's settings of the
 modulator bench, and the same weighted mean of the bits after the reset is released. The run
-was made on the netlists of commit 2adc341.
+was made on the netlists of commit 2adc341. With the clear latch of the note on a short en low
+pulse, ``signoff sim records/abbdsm_records.toml power_ramp --corner tt,ss_cold,ff_hot`` at
+commit 1131232 gave every figure of the table below again: the flag, release and supply
+figures to the digit shown and the same weighted means.
 
 Below about 0.6 V of vdda every node of the phase generator sits near half the supply, with no
 flag set. From 3 us (0.54 V) the flags and their outputs are low, since each flag's weak keeper
