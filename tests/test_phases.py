@@ -34,7 +34,7 @@ class Sequence:
 
     phase1 runs 10 to 500 and late1 20 to 508 while en is high, phase2 516 to 1000, so the
     internal gaps are 8 ns and 10 ns. p1 runs 12 to 508 from the first p1 on, p1e 12 to 502, and
-    p2 520 to 998, so the output gaps are 12 ns and 14 ns and the lead 6 ns.
+    p2 520 to 998, so the output gaps are 12 ns and 14 ns and the p1e lead 6 ns.
     """
 
     def __init__(self, run_delay=11.0, second_cmp=2517.5):
