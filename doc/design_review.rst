@@ -520,8 +520,9 @@ fine sweeps at ff and the whole modulator were not run in that review.
      - serious
      - en low sets a clear latch that holds every flag clear for 10 to 16 ns and stops both
        clock halves, so that no set stack fights a clear (design note on a short en low pulse).
-     - Generator runs at ss_cold and ff_hot with pulses of 0.3 to 2 ns, recorded in that note;
-       phases_timing and en_off_on restart after a 200 ns pulse at every corner.
+     - Generator runs at ss_cold and ff_hot with en low pulses of 0.02 to 1 ns flat time,
+       recorded in that note. phases_timing and en_off_on restart after a 200 ns pulse at every
+       corner.
    * - P2
      - When en falls during p2, p1e rises 0.16 ns before p2 and p2n fall at ss_cold, so they
        overlap for about 1 ns above 10 % of vdda (0.5 ns at ff_hot). rst rises at the same time.
