@@ -225,8 +225,9 @@ After en rises, the integrators stay in reset until the second rising edge of cl
 op-amps wake with their summing nodes held at vgnd. The reset ends at that edge and the first
 p1 starts a gap later. Through reset and the first p1, p1e stays high, so the far plate of every
 sampling capacitor is held at vgnd as well. The comparator stays clear through that first p1,
-so the first bit after en is always 0. en low clears the whole wake sequence for 10 to 16
-ns, and a pulse too short to do so is ignored, so no pulse leaves it part cleared.
+so the first bit after en is always 0. en low clears the whole wake sequence and holds it
+clear for 10 to 16 ns, and a pulse too short to do so is ignored, so no pulse leaves it part
+cleared.
 Hold en low until vdda is within 1.62 to 1.98 V. With en high while vdda ramped in 10 us, the
 modulator still started from reset at tt, ss_cold and ff_hot (see the design note on power-up
 with en high), but that is a record of three runs and not a guarantee.
