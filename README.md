@@ -184,8 +184,9 @@ last line is the verdict, and only SIGNOFF PASS is signed off), ngspice, Python 
 sky130A kit under `$PDK_ROOT`, Magic, netgen and KLayout for the layouts, xschem for the top
 schematic, Icarus Verilog for the model and the decimator, and Yosys, OpenROAD and the stock
 OpenROAD flow scripts under `$FLOW_HOME` for the decimator's flow. `scripts/tools.sh` installs
-what Debian can give (ngspice, Icarus Verilog) and stops if anything else is missing. Two
-commands do the rest:
+what Debian can give (ngspice, Icarus Verilog) and stops if anything else is missing. The plot
+scripts under doc/plots/ also need matplotlib (`pip install matplotlib`), which CI does not use.
+Two commands do the rest:
 
 ```
 make mod VIN=1.15     # the modulator on transistors at tt for one DC input; prints mean and err
@@ -196,7 +197,8 @@ make test             # unit tests, the layouts, signoff run on every configurat
 `make layout` builds the drawn cells alone. `make schematic` netlists the xschem top level,
 which a unit test compares with cells/abbdsm.spice. `make model` runs the model bench at
 `CORNER`, `make dec-sim` the decimator's bench and `make dec-flow` its flow. Outside CI,
-`make crossings` runs the shortest bench of each block and the modulator at the five crossings,
+`make crossings` runs the shortest bench of each block, the comparator and phase generator
+benches and the modulator at the five crossings,
 `make dc-transfer` the model and the decimator from 0.4 to 1.4 V, `make power-ramp` the
 modulator started by vdda ramping with en high, and `make mismatch` the modulator at tt under
 mismatch, 10 fixed-seed samples at 0.65 and 1.15 V. The last two run the configuration in
