@@ -183,7 +183,7 @@ Blocks
    * - phases
      - non-overlapping p1 and p2 from a free-running pair of phases with long-channel delay
        inverters, early p1e, DAC selects p2p and p2n, all with complements, and the wake
-       sequence from en in static flags that only en clears. cmp_rstb is low while en is low
+       sequence from en in static flags, which a clear latch set by en low clears. cmp_rstb is low while en is low
        and rises in the first p2, so the first bit after en is 0.
    * - bias
      - NMOS diode at ibias, mirrors of 5 uA to op-amp 1 and 2.5 uA to op-amp 2, cut by en

@@ -428,7 +428,7 @@ and the decimator bench were found sound.
        spanned the handover.
      - serious
      - A free-running pair of non-overlapping phases, gated by en, clocks static wake flags that
-       only en clears, and a flag of its own releases the reset a gap before the first p1 (design
+       only en low clears (through the clear latch of P1 below), and a flag of its own releases the reset a gap before the first p1 (design
        note on the phase generator's timing margins).
      - phases_timing (rows gap12_min, gap12_max, gap21_min, gap21_max, p1e_lead, wake_race at
        every corner); the crossings record; en_off_on.
