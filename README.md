@@ -291,3 +291,7 @@ comparator with the whole phase generator, and its 20 mismatch samples run it 20
 The modulator configuration's rows took 2736 s of the wall time and its three planted faults
 44 s. The unit tests, the layouts and both integrator configurations took the rest, about
 one minute.
+
+A second clean-clone `.ci/run` at commit c661a0a, where only documents and one test comment had
+changed, gave the same figures in every row, the same verdicts, 45 min 47 s and 347.6 minutes
+of CPU (20,734 s user and 124 s system).
