@@ -63,7 +63,8 @@ xclrd2 clear_1 clear_2 vdda vssa phases_inv wp=0.42 wn=0.42 l=5
 xclrd3 clear_2 clear_lateb vdda vssa phases_inv l=0.5
 xclrrel en_b clear_lateb reset vdda vssa phases_nor2
 
-* clock halves, both held low while the flags are clear, so that no set stack fights a clear
+* clock halves, both held low while the flags are clear, so that phase1 and phase2 stop and each
+* set stack turns off once the flag before it is clear
 xhigh clkb clear clk_high vdda vssa phases_nor2
 xlow clk clear clk_low vdda vssa phases_nor2
 

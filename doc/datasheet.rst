@@ -152,7 +152,7 @@ clk, so that the op-amps wake with their summing nodes held. The reset ends at t
 the comparator stays clear through the first p1, so the first bit after en is always 0.
 
 en low sets a clear latch in the phase generator, which clears every wake flag and holds them
-clear for 10 to 16 ns over the corners, and the whole sequence starts again once en is high. A pulse on en too short to set the latch is ignored,
+clear for 10.3 ns at ff_hot to 16.2 ns at ss_cold, and the whole sequence starts again once en is high. A pulse on en too short to set the latch is ignored,
 and no pulse leaves the sequence part cleared. An en edge close to a clk edge may be counted at
 that edge or at the next one, so the first p1 comes 1 to 2 periods and a gap after en rises.
 en must be held low until vdda is within its range.

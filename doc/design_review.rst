@@ -519,7 +519,8 @@ fine sweeps at ff and the whole modulator were not run in that review.
        reset; with 0.15 ns only run stayed set and the DAC selects cycled through the reset.
      - serious
      - en low sets a clear latch that holds every flag clear for 10 to 16 ns and stops both
-       clock halves, so that no set stack fights a clear (design note on a short en low pulse).
+       clock halves, so that each set stack turns off once the flag before it is clear (design
+       note on a short en low pulse).
      - Generator runs at ss_cold and ff_hot with en low pulses of 0.02 to 1 ns flat time,
        recorded in that note. phases_timing and en_off_on restart after a 200 ns pulse at every
        corner.

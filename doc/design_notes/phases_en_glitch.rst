@@ -27,8 +27,8 @@ Fix
 en low now sets a clear latch, two NOR gates, and the latch drives every flag's clear device.
 It is released once en is high and its own copy, delayed by two L = 5 um inverters and a
 sharpening inverter, has risen, so once set it holds every flag clear for 10 to 16 ns. The
-latch also holds both clock halves low, so that phase1 and phase2 stop and no set stack is on
-while a flag is being cleared, and wake1 samples the latch instead of en. The generator has
+latch also holds both clock halves low, so that phase1 and phase2 stop and the set stack of each
+flag turns off once the flag before it is clear, and wake1 samples the latch instead of en. The generator has
 186 devices.
 
 Run
