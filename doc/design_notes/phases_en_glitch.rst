@@ -42,7 +42,8 @@ pair of runs, at 2.7 us (in the first p2). With 0.5 ns edges and flat times of 0
 every pulse set the latch, which stayed high for 16.2 ns at ss_cold and 10.3 ns at ff_hot, and
 every flag fell below 10 % of vdda. With 0.1 ns edges at 2.2 us, a flat time of 0.2 ns or less at
 ss_cold, and 0.02 ns at ff_hot, did not set the latch (its output rose to 0.46 and 0.70 V at
-most), and no flag and no output moved by more than 0.08 V. Longer pulses set it and cleared
+most), and no flag and none of p1, p1e, p2 and rst moved by more than 0.08 V. The
+other outputs were not saved in those runs. Longer pulses set it and cleared
 everything. No pulse left the flags part cleared.
 
 The runs ended 400 ns after the pulse, so the restart itself was not followed there. The
