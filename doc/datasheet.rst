@@ -147,7 +147,7 @@ p2p or p2n, the DAC select of the bit.
 
 While en is low, each summing node is tied to vgnd and each integrator output to vcm with the
 op-amps off, and the phase generator's clock halves are held, so that only its clk input
-stage switches. After en rises, the integrators stay in reset until the second rising edge of
+stage and the gates that it drives switch. After en rises, the integrators stay in reset until the second rising edge of
 clk, so that the op-amps wake with their summing nodes held. The reset ends at that edge, a gap before the first p1, and
 the comparator stays clear through the first p1, so the first bit after en is always 0.
 

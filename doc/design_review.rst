@@ -542,9 +542,11 @@ fine sweeps at ff and the whole modulator were not run in that review.
      - The datasheet now gives 1 to 2 periods and a gap (the wake rows allow 1.0 to 2.03
        periods) and names what switches in standby. wake1 samples an asynchronous input by
        design, and its flag is regenerative.
-     - wake1_first_p1 and wake2_first_p1 at every corner.
+     - In part. wake1_first_p1 and wake2_first_p1 check the first p1 at every corner for the
+       bench's en edges, 0.1 us from a clk rise. No bench puts en at a clk rise.
 
-Found sound in the same review: the gaps at ff (9.3 ns at least) and ss (15.5 to 18.5 ns), the
+P2 and P3 were found on the generator before the clear latch of P1 and were not run again with
+it. Found sound in the same review, on that generator: the gaps at ff (9.3 ns at least) and ss (15.5 to 18.5 ns), the
 p1e lead (7.0 ns at ff, 11.7 ns at ss), the first p1, p2 and DAC selects after en, p1e with no
 dip through reset, the bump on a waiting flag (153 mV at most, at ff) and the restart after
 en low pulses of 0.3 to 4 ns flat time at both corners.
