@@ -543,7 +543,7 @@ fine sweeps at ff and the whole modulator were not run in that review.
        periods) and names what switches in standby. wake1 samples an asynchronous input by
        design, and its flag is regenerative.
      - In part. wake1_first_p1 and wake2_first_p1 check the first p1 at every corner for the
-       bench's en edges, 0.1 us from a clk rise. No bench puts en at a clk rise.
+       bench's two en rises, 0.1 us before and 0.3 us after a clk rise. No bench puts en at a clk rise.
 
 P2 and P3 were found on the generator before the clear latch of P1 and were not run again with
 it. Found sound in the same review, on that generator: the gaps at ff (9.3 ns at least) and ss (15.5 to 18.5 ns), the
