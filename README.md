@@ -295,3 +295,7 @@ one minute.
 A second clean-clone `.ci/run` at commit c661a0a, where only documents and one test comment had
 changed, gave the same figures in every row, the same verdicts, 45 min 47 s and 347.6 minutes
 of CPU (20,734 s user and 124 s system).
+
+The last clean-clone `.ci/run`, at commit 1b254a5 (a document changed since), exited with
+status 0 in 50 min 40 s and 389.7 minutes of CPU (23,238 s user and 142 s system), with
+the same verdicts.
