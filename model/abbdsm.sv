@@ -159,27 +159,37 @@ module abbdsm_model #(
     // charge on the summing node, its plates and ci across p2, with the virtual ground at
     // vgnd - error(y):
     //   y_new + (1 + gain + sum + plate) error(y_new) = y_old + (1 + sum) error(y_old) + charge
-    // the left side rises with y_new, so it is solved by bisection inside the swing
+    // the left side rises with y_new and is linear between the curve's grid points, so the grid
+    // interval that holds the target is found by bisection on the grid, and y_new inside it by
+    // the straight line between its ends
     function automatic real integrate(input int which, input real y_old, input real gain, input real charge);
-        real sum, plate, target, low, high, middle;
+        real sum, plate, load, target, low, step, left_low, left_high;
+        int first, last, middle;
         sum = which == 1 ? sum1 : sum2;
         plate = which == 1 ? plate1 : plate2;
+        load = gain + sum + plate;
         target = y_old + (1.0 + sum) * error_at(which, y_old) + charge;
-        low = swing_low(which);
-        high = swing_high(which);
-        if (low < -1.0e8) return target;
-        if (left_side(which, low, gain + sum + plate) >= target) return low;
-        if (left_side(which, high, gain + sum + plate) <= target) return high;
-        repeat (48) begin
-            middle = 0.5 * (low + high);
-            if (left_side(which, middle, gain + sum + plate) < target) low = middle;
-            else high = middle;
+        if (swing_low(which) < -1.0e8) return target;
+        low = which == 1 ? curve1_low : curve2_low;
+        step = which == 1 ? curve1_step : curve2_step;
+        first = 0;
+        last = (which == 1 ? curve1_points : curve2_points) - 1;
+        if (grid_left_side(which, first, load) >= target) return low;
+        if (grid_left_side(which, last, load) <= target) return low + last * step;
+        while (last - first > 1) begin
+            middle = (first + last) / 2;
+            if (grid_left_side(which, middle, load) < target) first = middle;
+            else last = middle;
         end
-        return 0.5 * (low + high);
+        left_low = grid_left_side(which, first, load);
+        left_high = grid_left_side(which, last, load);
+        return low + step * (first + (target - left_low) / (left_high - left_low));
     endfunction
 
-    function automatic real left_side(input int which, input real y, input real load);
-        return y + (1.0 + load) * error_at(which, y);
+    // the left side at grid point index
+    function automatic real grid_left_side(input int which, input int index, input real load);
+        return which == 1 ? curve1_low + index * curve1_step + (1.0 + load) * curve1[index]
+                          : curve2_low + index * curve2_step + (1.0 + load) * curve2[index];
     endfunction
 
     function real gaussian(input int which);

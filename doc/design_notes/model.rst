@@ -22,8 +22,15 @@ offset and its output swing all enter through one curve::
     y2' + (1 + a2 + b2 + sum2 + plate2) e2(y2') = y2 + (1 + sum2) e2(y2) + a2 (y1 - vcm) - b2 (vdac - vcm)
 
 Here sum and plate are the parasitic capacitances of the summing node and of the sampling
-plate, each over Ci. The left side rises with y', so each update is solved by bisection
-between the ends of the measured curve, which are the output swing. The settling error left
+plate, each over Ci. The left side rises with y' and, since e is interpolated linearly on a
+uniform grid between the ends of the measured curve (the output swing), it is a straight line
+between two grid points. Each update finds the grid interval that holds the right side by
+bisection on the grid points, then y' on the line across it. This gives the same y' as the
+48-step bisection in y' that it replaced: with the parameter files of the CI run of commit
+1b254a5, the new model wrote the same bits as that run in the noiseless and seed-1 sine records
+at tt, the seed-2 records at ss_cold, ss_hot and ff_hot, and the agreement runs at tt 0.65 V,
+ss_cold 1.15 V and ff_hot 0.9 V, at a sixth of the CPU (8.5 s against 50 s a 66,560-cycle
+record). The settling error left
 at the end of p2 then takes its share of each integrator's step back. The comparator decides
 y2 - vcm against its trip point, moved by half the hysteresis away from the last decision, and
 bs follows the clk rise by the decision delay.
