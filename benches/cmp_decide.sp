@@ -9,12 +9,16 @@ vdda vdda 0 {vdd}
 vcm vcm_s 0 {v_cm}
 rcm vcm_s vcm 50
 
-* clock 1 MHz with 5 ns edges through 50 ohm; en rises at 0.7 us, so the comparator decides
-* from the p1 at 3 us on
+* clock 1 MHz with 5 ns edges through 50 ohm. The comparator is clocked as in the modulator by
+* p1 and cmp_rstb, made here by the phase generator's own gates from ideal edges: clkb from its
+* clock inverter, the p1 core as a nor of clkb and stop, the p1 output driver with its sizes and
+* the phase loads below, and the cmp_rstb inverter. stop falls at 1.7 us while clk is low, so the
+* first p1 rises at 2 us as after en at 0.7 us; cmp_runb falls at 2.6 us, in the first p2, where
+* the generator releases the comparator, so that it decides from the p1 at 3 us on.
 vclk clk_s 0 pulse(0 {vdd} 0 5n 5n 495n 1u)
 rclk clk_s clk 50
-ven en_s 0 pwl(0 0 0.7u 0 0.705u {vdd})
-ren en_s en 50
+vstop stop 0 pwl(0 {vdd} 1.7u {vdd} 1.7001u 0)
+vcmprun cmp_runb 0 pwl(0 {vdd} 2.6u {vdd} 2.6001u 0)
 
 * y2 about vcm, one level a period, changed in the middle of p2 from 2.75 us on. mode 0 is a
 * ramp of 12 mV steps from -192 mV. Modes 1 and 2 run in groups of four periods, 20 mV under the
@@ -39,23 +43,23 @@ bpd phase_d 0 v = (time - 3u) / 1u - floor((time - 3u) / 1u)
 rout inp_s y2 2k
 cout y2 0 0.3p
 
-xph clk en d p1 p1b p1e p1eb p2 p2b p2p p2pb p2n p2nb rst rstb cmp_rstb vdda 0 phases
+* the phase generator's gates that make p1 and cmp_rstb (cells/phases.spice: xck, xcore1, xo1,
+* xcmprstb), and its d inverter as the load on d
+xck clk clkb vdda 0 phases_inv wp=1.2 wn=0.6
+xcore1 clkb stop core1 vdda 0 phases_nor2
+xo1 core1 p1 p1b vdda 0 phases_driver wp=2.5 wn=1
+xcmprstb cmp_runb cmp_rstb vdda 0 phases_inv
+xdload d d_b vdda 0 phases_inv
 xdut y2 vcm p1 cmp_rstb d db vdda 0 cmp
 
-* phase loads: the switch gates of both integrators and the modulator's wire estimates
+* loads and wire estimates as in the generator's cell; p1 and p1b carry the switch gates of both
+* integrators and the modulator's wire estimates
+cwclkb clkb 0 3f
+cwcore1 core1 0 2f
+cwd_b d_b 0 1f
 cp1 p1 0 45f
 cp1b p1b 0 75f
-cp1e p1e 0 30f
-cp1eb p1eb 0 20f
-cp2 p2 0 40f
-cp2b p2b 0 45f
-cp2p p2p 0 30f
-cp2pb p2pb 0 50f
-cp2n p2n 0 30f
-cp2nb p2nb 0 50f
-crst rst 0 35f
-crstb rstb 0 50f
-ccmprstb cmp_rstb 0 5f
+ccmprstb cmp_rstb 0 7f
 
 * bitstream wire and decimator input
 cbs d 0 10f

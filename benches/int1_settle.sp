@@ -43,7 +43,10 @@ xphases_fall clk en hi p1_f p1b_f p1e_f p1eb_f p2_fall p2b_f p2p_f p2pb_f p2n_f 
 xdut_fall vin_fall vrefp vrefn vgnd vcm sum_fall sum_fall out_fall ib1_fall p1_f p1b_f p1e_f p1eb_f p2_fall p2b_f p2p_f p2pb_f p2n_f p2nb_f rst_f rstb_f en vdda 0 integ1
 xload_fall out_fall vcm vrefp vrefn vgnd sum2_fall sum2_fall out2_fall ib2_fall p1_f p1b_f p1e_f p1eb_f p2_fall p2b_f p2p_f p2pb_f p2n_f p2nb_f rst_f rstb_f en vdda 0 integ2
 
-.tran 1n 7.6u
+* against a reltol 1e-5, 0.25 ns run at tt and ss_hot, this setting gave t_settle within 0.4 ns
+* and the model's settling errors within 7 ppm, where the default reltol at 1 ns was 37 ppm out
+.options klu reltol=1e-4
+.tran 1n 7.6u 0 5n
 .control
 set num_threads=1
 set wr_singlescale

@@ -213,6 +213,157 @@ record, and the record was not repeated with it. The latch is static once en is 
 modulator run of CI uses the adopted setting, and the weighted mean fails any run that loses a
 bit or its reset.
 
+The settling bench
+------------------
+
+The settling bench (int1_settle) runs two copies of both integrators, each with its own phase
+generator, for 7.6 us. It ran at the default reltol with a 1 ns maximum step and took about
+2 minutes of CPU a run, 20 runs in CI with those of the model and agree benches. Besides
+t_settle for the settle_int1 row, it gives the model the settling error left at the end of p2,
+a few ppm for integrator 1 and a few hundred for integrator 2, and those proved to be set by
+the solver at the default reltol. Scratch copies of the CI run's decks of commit 1b254a5
+(integrators extracted) were run with only the .options and .tran lines changed, against a
+reference at reltol 1e-5 and a 0.25 ns step, with KLU. The settling errors below are read 470
+ns after each p2 rise, rising step then falling step, for integrator 1 and integrator 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setting
+     - t_settle
+     - Integrator 1, ppm
+     - Integrator 2, ppm
+     - CPU
+   * - tt
+     - reference
+     - 244.28 ns
+     - 9.9, -7.2
+     - 216.1, -5.7
+     - 330 s
+   * - tt
+     - former: 1 ns, default reltol
+     - 244.30 ns
+     - 8.7, -2.8
+     - 193.7, 19.3
+     - 119 s
+   * - tt
+     - KLU, 1 ns, default reltol
+     - 244.30 ns
+     - 8.7, -2.8
+     - 193.7, 19.3
+     - 102 s
+   * - tt
+     - KLU, 1 ns, reltol 1e-4
+     - 244.29 ns
+     - 10.8, -7.7
+     - 219.0, -12.8
+     - 88 s
+   * - tt
+     - KLU, 2 ns, reltol 1e-4
+     - 244.31 ns
+     - 6.1, -5.0
+     - 196.3, 18.7
+     - 85 s
+   * - tt
+     - KLU, 5 ns, reltol 1e-4 (adopted)
+     - 244.66 ns
+     - 10.5, -7.5
+     - 216.5, -9.4
+     - 41 s
+   * - ss_hot
+     - reference
+     - 288.43 ns
+     - 24.0, -17.0
+     - 1220.5, 680.4
+     - 306 s
+   * - ss_hot
+     - former: 1 ns, default reltol
+     - 288.90 ns
+     - 31.2, -23.4
+     - 1257.8, 654.5
+     - 119 s
+   * - ss_hot
+     - KLU, 5 ns, reltol 1e-4 (adopted)
+     - 288.73 ns
+     - 24.1, -16.2
+     - 1222.6, 687.1
+     - 47 s
+
+The errors move by tens of ppm between settings that the reference does not separate, so they
+are known to about 10 ppm, which the model's loop does not notice. The adopted setting is within
+7 ppm of the reference at both corners and t_settle within 0.4 ns, against 37 ppm and 0.5 ns
+for the former one, at about a third of its CPU. Device bypass (``.options bypass=1``) was also
+tried at tt. It cut the CPU by a tenth to a quarter but left the settling errors 19 to 1950 ppm
+from the reference at the default reltol and at 1e-4, so it is used in no bench. The CPU figures were taken with other
+simulations sharing the cores and compare only with each other.
+
+The comparator bench's clock
+----------------------------
+
+Until commit c3aabec the comparator bench clocked the comparator with the whole phase generator,
+186 devices beside the comparator's 28, for the 114 clock periods of its three transient runs.
+It took 2.2 minutes of CPU a run, and it runs 24 times in CI for its own rows and once in every
+run of the model and agree benches, 40 times in all. The comparator sees only two of the
+generator's outputs: p1, on which it evaluates, and cmp_rstb, which is static once the first p2
+has released it. The bench now makes those two from ideal edges through the generator's own
+gates at their sizes: its clock inverter, the p1 core nor, the p1 output driver with the phase
+loads of p1 and p1b, and the cmp_rstb inverter, with the generator's d inverter as the load on
+d. The first p1 still rises at 2 us and the comparator is still released in the first p2. The
+generator's own timing is the phase generator bench's, and the generator and the comparator
+together are the modulator bench's.
+
+Both benches at every corner, schematic, with ``signoff sim signoff/abbdsm.toml cmp_decide``
+on a tree with only the bench changed (the earlier figures from the CI run of commit 1b254a5):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip point, generator
+     - Trip point, its gates
+     - Hysteresis, generator
+     - Hysteresis, its gates
+     - Decision, generator
+     - Decision, its gates
+   * - tt
+     - 0.475 mV
+     - 0.313 mV
+     - 0.001 mV
+     - 0.003 mV
+     - 1.18 ns
+     - 1.16 ns
+   * - ss_cold
+     - -0.412 mV
+     - 0.345 mV
+     - -0.002 mV
+     - 0.002 mV
+     - 2.06 ns
+     - 2.04 ns
+   * - ss_hot
+     - 0.093 mV
+     - 0.341 mV
+     - 0.991 mV
+     - 0.004 mV
+     - 2.45 ns
+     - 2.56 ns
+   * - ff_hot
+     - 0.417 mV
+     - 0.301 mV
+     - 0.005 mV
+     - 0.003 mV
+     - 0.83 ns
+     - 0.81 ns
+
+Every trip point moved by less than the bench's 1 mV grid, and the hysteresis at ss_hot by one
+step of it, as it did between settings above. The decision times moved by at most 0.11 ns. The
+20 fixed-seed samples at tt give a trip-point sigma of 8.25 mV (from -14.7 to +14.3 mV) against
+8.48 mV with the generator, and decisions in 1.06 to 1.28 ns against 1.03 to 1.26 ns. The
+samples are not the same draws: without the generator's devices each comparator device takes
+another draw of the same seed, so only the spreads compare. One run at tt took 17 s of wall
+time against 133 s, and the 20 samples with the nominal run about 5 minutes of CPU, both while
+eight modulator runs shared the 8 cores.
+
 Earlier settings
 ----------------
 
