@@ -44,7 +44,7 @@ xqbn2 qbstack1 rstb qbstack2 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 xqbn3 qbstack2 outn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide stack, low threshold
 
 * output buffers
-xdp d qb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 30 fF load
+xdp d qb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 30 fF load; hvt and half as wide again, since it sits off with the supply across it while en is low
 xdn d qb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 30 fF load
 xdbp db q vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ about 10 fF load
 xdbn db q vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 fF load

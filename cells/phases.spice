@@ -22,6 +22,16 @@ xnb out b vssa vssa sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*
 cwstack stack vssa 1f
 .ends phases_nor2
 
+* p2 cores: a nor2 whose pull-up stack is hvt and half as wide again, since it sits off with the
+* whole supply across it while en is low
+.subckt phases_core a b out vdda vssa wp=1.68 wn=0.6
+xpa out a stack vdda sky130_fd_pr__pfet_01v8_hvt w={1.5*wp} l=0.15 ad={0.435*wp} as={0.435*wp} pd={3*wp+0.58} ps={3*wp+0.58}
+xpb stack b vdda vdda sky130_fd_pr__pfet_01v8_hvt w={1.5*wp} l=0.15 ad={0.435*wp} as={0.435*wp} pd={3*wp+0.58} ps={3*wp+0.58}
+xna out a vssa vssa sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb out b vssa vssa sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+cwstack stack vssa 1f
+.ends phases_core
+
 * wake flag: set while clockb and datab are both low, cleared only by clear. The clock device
 * sits next to q, so that its edges share no charge into q while the flag waits.
 .subckt phases_flag clockb datab clear q qb vdda vssa
@@ -36,13 +46,17 @@ cwstack stack vssa 1f
 .ends phases_flag
 
 * output pair: the complement goes through a pass gate where the true output has an inverter,
-* so that both edges line up
+* so that both edges line up. The output pull-ups are hvt and half as wide again: one of them
+* sits off with the whole supply across it while en is low, and a normal-Vt one leaks 60 to
+* 120 nA there at ff_hot.
 .subckt phases_driver in out outb vdda vssa wp=1 wn=0.42
 xinv in inverted vdda vssa phases_inv
 xpassn passed vdda in vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpassp passed vssa in vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xout inverted out vdda vssa phases_inv wp={wp} wn={wn}
-xoutb passed outb vdda vssa phases_inv wp={wp} wn={wn}
+xoutp out inverted vdda vdda sky130_fd_pr__pfet_01v8_hvt w={1.5*wp} l=0.15 ad={0.435*wp} as={0.435*wp} pd={3*wp+0.58} ps={3*wp+0.58}
+xoutn out inverted vssa vssa sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xoutbp outb passed vdda vdda sky130_fd_pr__pfet_01v8_hvt w={1.5*wp} l=0.15 ad={0.435*wp} as={0.435*wp} pd={3*wp+0.58} ps={3*wp+0.58}
+xoutbn outb passed vssa vssa sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 cwinverted inverted vssa 1f
 cwpassed passed vssa 1f
 .ends phases_driver
@@ -118,9 +132,9 @@ xcore1e phase1b run core1e vdda vssa phases_nand2 wp=0.84 wn=0.84
 * input tied low to match the other two.
 xgate2 phase2 run gate2b vdda vssa phases_nand2
 xd d d_b vdda vssa phases_inv
-xcore2 gate2b vssa core2 vdda vssa phases_nor2 wp=1.68 wn=0.6
-xcore2p gate2b d_b core2p vdda vssa phases_nor2 wp=1.68 wn=0.6
-xcore2n gate2b d core2n vdda vssa phases_nor2 wp=1.68 wn=0.6
+xcore2 gate2b vssa core2 vdda vssa phases_core
+xcore2p gate2b d_b core2p vdda vssa phases_core
+xcore2n gate2b d core2n vdda vssa phases_core
 
 * drivers, sized for the loads of both integrators
 xo1 core1 p1 p1b vdda vssa phases_driver wp=2.5 wn=1 $ 100 fF
