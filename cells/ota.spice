@@ -52,11 +52,13 @@ xmfprep vbp vbp xp xp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 
 * floating control pair
 xmfn gatep vbn gaten vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the replica, at half its current
-xmfp gaten vbp gatep gatep sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own well on its source
+xmfp fpd vbp gatep gatep sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own well on its source
+xmfcut fpd run gaten vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ normal vt to cut the leakage of xmfp in standby, minimum size for the floating pair current
 
 * output, 5 x the replicas
 xmn out gaten vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmp out gatep vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmhead ps hold vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ normal vt to cut the leakage of xmp in standby, as wide as xmp so that it drops little at peak source current
+xmp out gatep ps vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * compensation
 xcc1 gaten cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30

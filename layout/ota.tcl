@@ -53,6 +53,9 @@ set G(LN,ringL) {-0.905 -1.105 -0.675 1.105}
 set G(LN5,cols) {{-0.22 -0.405 0.095} {0.22 -0.405 0.095}}
 set G(LN5,gates) {{-0.145 0.255 0.145 0.485}}
 set G(LN5,ringL) {-0.905 -0.855 -0.675 0.855}
+set G(HEAD,cols) {{-0.22 -5.18 4.82} {0.22 -5.18 4.82}}
+set G(HEAD,gates) {{-0.145 5.025 0.145 5.255}}
+set G(HEAD,ringL) {-0.905 -5.63 -0.675 5.63}
 
 # generator and parameters of each device type (the sizes of cells/ota.spice)
 array set GEN {
@@ -71,6 +74,7 @@ array set GEN {
   LP   {pfet_01v8 {w 1 l 0.15 nf 1}}
   LN   {nfet_01v8 {w 1 l 0.15 nf 1}}
   LN5  {nfet_01v8 {w 0.5 l 0.15 nf 1}}
+  HEAD {pfet_01v8 {w 10 l 0.15 nf 1}}
 }
 # gate contacts on top only; guard ring with metal1 on its left side only
 set COMMON {topc 1 botc 0 guard 1 viagl 100 viagr 0 viagt 0 viagb 0}
@@ -79,6 +83,8 @@ set COMMON {topc 1 botc 0 guard 1 viagl 100 viagr 0 viagt 0 viagb 0}
 #   instance type {net of each S/D column, left to right} {net of each gate finger} ring-net
 # Multi-finger devices: a column shared by two fingers carries one schematic device
 # (two half-width fingers); xm1*/xm2* are 2 fingers of w=10 each per device.
+# xmhead is drawn as two single-finger halves, since the generator staggers the gate contacts
+# of a multi-finger device at l = 0.15 and a bottom contact has no way out between the columns.
 set ROWS {
   N1 1.4 {
     xmbot  NS {vssa gaten} {nbias} vssa
@@ -100,6 +106,7 @@ set ROWS {
     xmoffnb  LN   {nbias vssa} {enb} vssa
     xmoffn   LN   {gaten vssa} {hold} vssa
     xmoffvn  LN   {vbn vssa} {hold} vssa
+    xmfcut   LN   {gaten fpd} {run} vssa
     xrz      RZ   {out} {cz} vssa
     xmeninvp LP   {enb vdda} {en} vdda
     xmholdp1 LP   {hold vdda} {en} vdda
@@ -118,8 +125,10 @@ set ROWS {
   P2b 1.5 {
     xpair_b PIN {tail tail gaten tail x1 tail x1 tail gaten tail tail}
                 {tail inp inp inn inn inn inn inp inp tail} tail
-    xmfp     FP   {gatep gaten} {vbp} gatep
-    xmp      XMP  {vdda out vdda out vdda} {gatep gatep gatep gatep} vdda
+    xmfp     FP   {gatep fpd} {vbp} gatep
+    xmp      XMP  {ps out ps out ps} {gatep gatep gatep gatep} vdda
+    xmhead_a HEAD {ps vdda} {hold} vdda
+    xmhead_b HEAD {vdda ps} {hold} vdda
   }
   P3 1.5 {
     xmbias PB12 {gatep vdda tail vdda tail vdda ib vdda tail vdda tail vdda vbn}
@@ -137,7 +146,7 @@ set FORCETRUNK {gaten out}
 # the Miller capacitor: its bottom plate (cz) on the resistor's cz track (channel 3, gate side)
 set CZCH 3
 # trunk order, left to right (nets that need none are skipped)
-set TRUNKORDER {inn inp tail x1 ib nbias vbn vbp xn xp enb en rstb hold run gatep gaten out cz}
+set TRUNKORDER {inn inp tail x1 ib nbias vbn vbp xn xp enb en rstb hold run gatep gaten fpd out cz}
 
 set PITCH 0.46       ;# track pitch in a channel (metal2 0.26 wide, 0.2 apart)
 set MARGIN 0.45      ;# first/last track to the row edge
