@@ -37,9 +37,10 @@ xdut vin vrefp vrefn vcm vgnd ibias clk en bs vdda 0 abbdsm
 cbs bs 0 10f
 
 * reltol 1e-4: at the default reltol the solver let the comparator's latch drop its decision as
-* p1 fell in some runs, which the circuit does not do at finer settings
+* p1 fell in some runs, which the circuit does not do at finer settings. Between the clock edges
+* the step grows to 20 ns, where the weighted mean stayed within 0.0005 of a 0.25 ns run.
 .options reltol=1e-4 klu
-.tran 10n 162.2u 0 5n
+.tran 10n 162.2u 0 20n
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,11 +1,11 @@
 Simulation accuracy of the modulator bench
 ==========================================
 
-The modulator bench (mod) runs the transistor modulator for 162 us with KLU, a 5 ns maximum
+The modulator bench (mod) runs the transistor modulator for 162 us with KLU, a 20 ns maximum
 time step and reltol 1e-4, and the agree bench runs the same deck. Its figures are weighted
 means of 128 bits, and the agreement row holds the model to them within 0.005, so the bench's
 own error must stay well under that. The wake bench (en_off_on) and the comparator bench
-(cmp_decide) use the same settings.
+(cmp_decide) use the same settings with a 5 ns maximum step.
 
 Settings after the phase generator change
 -----------------------------------------
@@ -144,9 +144,63 @@ of the record against the reference:
      - 1859 s
      - 332 s
 
-Every bit of the adopted runs equals the reference's, and no run lost a bit. The 20 ns step is
-as cheap but moved the mean at ss_cold by two steps of the weighting (0.00048), so 5 ns is kept.
-The run that loses its reset still fails, as does a run that loses a bit.
+Every bit of the adopted runs equals the reference's, and no run lost a bit. The 20 ns step was
+cheaper but moved the mean at ss_cold by two steps of the weighting (0.00048), so 5 ns was kept
+at first. The run that loses its reset still fails, as does a run that loses a bit.
+
+The record was made again on the netlists of commit 1b254a5 (the phase generator with its clear
+latch, integrators extracted), from the decks of that commit's CI run with only the .options and
+.tran lines changed. The 5 ns column is that CI run's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - v_in
+     - Reference, 0.25 ns, reltol 1e-4
+     - KLU, 5 ns
+     - KLU, 10 ns
+     - KLU, 20 ns
+   * - tt
+     - 1.15 V
+     - 0.748317
+     - 0.748317
+     - 0.748317
+     - 0.748317
+   * - ss_cold
+     - 1.15 V
+     - 0.748798
+     - 0.748558
+     - 0.748317
+     - 0.748317
+   * - ss_hot
+     - 1.15 V
+     - 0.747596
+     - 0.747596
+     - 0.747596
+     - 0.747596
+   * - ff_hot
+     - 1.15 V
+     - 0.744471
+     - 0.744471
+     - 0.744471
+     - 0.744471
+   * - ss_cold
+     - 0.45 V
+     - 0.049279
+     - 0.049279
+     - 0.049279
+     - 0.049279
+
+No run lost a bit. Every setting is within 0.001 of the reference at all five points. At ss_cold
+and 1.15 V the 5 ns step is one weighting step off with this netlist and the 10 and 20 ns steps
+two, and every other point gave the reference's mean at every setting. Device bypass at 20 ns
+also moved tt and ss_hot by one step each, and it is used nowhere (see the settling bench
+below). The modulator bench, and with it the agree bench, now runs at a 20 ns maximum step with
+KLU and reltol 1e-4. The wake and comparator benches keep 5 ns, since they are short. The
+reference runs took 2,780 to 3,100 s of CPU and the 20 ns runs 380 to 510 s, while 8 to 11
+simulations shared the 8 cores, so these figures compare only with each other. The first record
+above, also taken under load, gave 2.14 s a clock cycle at 5 ns and 1.84 s at 20 ns.
 
 The wake bench was run with the adopted setting against a 0.25 ns, reltol 1e-4 reference at the
 four corners on the same netlists. The wake times agree to 0.0001 period, the start figures to

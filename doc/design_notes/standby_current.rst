@@ -264,27 +264,63 @@ wake_y1_start at ss_hot, over its limit, where the schematic gives 4.41 mV. That
 this note, and the extracted wake rows of attempts 2 and 3 could not be read, since neither is
 drawn.
 
-What remains
-------------
+What remained
+-------------
 
-The shares show that with both op-amps at zero the bench would still read the phase generator's 1.06 uA and the
-comparator's 0.10 uA at ff_hot, 1.16 uA in all, so no change to the op-amps or to the reset
-meets the row there. The phase generator's share is 0.93 uA with clk high and no edge, and the
-clk fall in the window adds the rest. It is spread over its normal-Vt, L = 0.15 um gates and
-drivers in their off state: the three p2 cores 0.17 uA, the p1, p1e, p2 and rst drivers about
-0.1 uA each, and the p2p and p2n drivers 0.075 uA each (device currents from ``show`` at
-0.4 us in the scratch deck above).
+The shares show that with both op-amps at zero the bench would still read the phase generator's
+1.06 uA and the comparator's 0.10 uA at ff_hot, 1.16 uA in all, so no change to the op-amps or to
+the reset alone meets the row there. The phase generator's share is 0.93 uA with clk high and no
+edge, and the clk fall in the window adds the rest. The device currents of a scratch copy of the
+ff_hot deck at 0.4 us (commit 1b254a5, ``print @device[id]`` for every device of both blocks)
+put it all in normal-Vt PMOS that sit off with the whole supply across them, 30 to 120 nA each,
+and none in an NMOS. The largest were the pull-ups of the output drivers (p1, p2, p2p, p2n, p1eb
+and rstb, 490 nA), the pull-up stacks of the p2 cores (170 nA) and the comparator's d buffer
+(97 nA).
 
-Status
-------
+Fix
+---
 
-Not adopted. Both attempts change the drawn op-amp, so either one must go through its layout,
-LVS and every integrator row extracted, and neither meets the row while the phase generator
-keeps its share. Attempt 2 is the better candidate: it leaves the least in the op-amps,
-costs the least phase margin and leaves the stack headroom as it is. Drawing it takes a
-pfet_01v8 of 20/0.15 um beside the output PMOS, whose source diffusions become a new net
-(ps), and an nfet_01v8 of 1/0.15 um among the op-amp's off-state switches, with a new net to
-the floating PMOS's drain. hold and run already have trunks in the op-amp's layout. Attempt
-3 takes the output PMOS redrawn as four 10/0.7 um fingers, and the replicas and the floating
-PMOS redrawn at 0.7 um. Meeting the row at ff_hot also needs about 0.3 uA less from the phase
-generator.
+Three changes were adopted together.
+
+- Attempt 2 in both op-amps, drawn: the header xmhead (pfet_01v8, 20/0.15 um, two halves of
+  10 um in the row beside the output PMOS) and the cut switch xmfcut (nfet_01v8, 1/0.15 um, among
+  the off-state switches), with the new nets ps and fpd. Both integrators pass DRC and LVS.
+- In the phase generator, the output drivers' two pull-ups and the pull-up stacks of the three
+  p2 cores are pfet_01v8_hvt at 1.5 times their former width, which keeps their drive. The
+  other gates keep normal-Vt devices. Making every PMOS of the generator hvt cut its share
+  further but slowed the release flag and the rst driver so much that the rst race fell to
+  0.57 ns at ss_cold.
+- The comparator's d buffer pull-up is pfet_01v8_hvt at 3 um in place of 2 um.
+
+With all three on the schematic (``signoff sim signoff/abbdsm.toml en_off_on --schematic``), the
+bench read 0.592 uA at ff_hot, and the generator bench's figures moved by at most 0.04 ns at
+every corner. With the integrators extracted, at commit 8890d37, which joined the three
+changes, the wake bench gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Standby current, extracted
+   * - tt
+     - 0.053 uA (was 0.096)
+   * - ss_cold
+     - 0.020 uA (was 0.020)
+   * - ss_hot
+     - 0.046 uA (was 0.126)
+   * - ff_hot
+     - 0.593 uA (was 8.05)
+
+Device currents of the ff_hot deck with the three changes (schematic, the same method) give
+0.35 uA in the phase generator with clk high and 0.26 uA with clk low, 0.007 uA in the
+comparator and 0.067 uA in each op-amp. The clk fall inside the bench's window adds the rest.
+
+The header limits the source current. On the extracted integrators peak_source fell from 44.6
+to 26.0 at tt and from 30.1 to 17.7 at ss_hot, against the row's 5. The phase margins moved by
+at most 0.5 degree and the settling time by at most 0.8 ns. With the op-amp change alone,
+wake_y2_start at ff_hot rose from 1.12 to 3.08 mV (limit 5 mV), since y2 settles about 2 mV
+further from vcm late in the first p1, and it read 2.78 mV with all three changes. Its cause
+was not traced. In scratch reruns of the switch bench at ff_hot, the reset-switch path read
+2.61 ns before the change and 2.51 ns after it with the same voltage across the switch, because
+the off op-amp's leakage no longer flows through the reset switch into the vcm pin, where the
+bench counted it as switch current.
