@@ -498,7 +498,7 @@ preamplifier's 630 um of resistor is most of the comparator's area.
 
    integ1 as drawn by layout/integ1.tcl: op-amp 1 on the left, the MIM array of Cs1 and Ci1
    with its ring of dummy units on the right, and the switches under the array. Made by
-   ``klayout -zz -r layout/plot_integ.py`` after ``make layout`` at commit c86aa7b.
+   ``klayout -zz -r layout/plot_integ.py`` after ``make layout`` at commit 0439792.
 
 .. figure:: integ2_layout.png
 
