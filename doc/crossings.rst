@@ -577,3 +577,98 @@ figure within 0.01 ns of these.
 The least race margin is that of cmp_rstb against the p1 before it at every crossing. The
 passives do not enter the generator, so fast_cold and fast_high_passives agree to within
 0.005 ns. The other benches were not run again at the crossings with this generator.
+
+Standby change and cheaper benches
+----------------------------------
+
+The phase generator, the comparator and both op-amps were then changed for standby current
+(design note on standby current), the comparator bench was clocked by the generator's own p1 and
+cmp_rstb gates, and the settling bench moved to KLU, reltol 1e-4 and a 5 ns step (design note on
+simulation accuracy). ``signoff sim crossings/abbdsm_crossings.toml phases_timing cmp_decide
+en_off_on int1_settle -j 8`` at commit daccbb4, with integ1 and integ2 extracted, met every row
+at every crossing. It took 16 minutes of CPU for the 20 runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - fast_cold
+     - fast_hot_low_supply
+     - slow_cold_high_supply
+     - slow_low_passives
+     - fast_high_passives
+   * - gap12_min_ns
+     - at least 5
+     - 7.48
+     - 14.55
+     - 9.77
+     - 19.37
+     - 7.48
+   * - gap21_min_ns
+     - at least 5
+     - 7.94
+     - 14.95
+     - 9.85
+     - 19.21
+     - 7.94
+   * - p1e_lead_ns
+     - at least 3
+     - 5.49
+     - 10.47
+     - 7.18
+     - 13.93
+     - 5.49
+   * - race_ns
+     - at least 3
+     - 7.16
+     - 14.06
+     - 9.35
+     - 18.67
+     - 7.16
+   * - t_decide_ns
+     - at most 20
+     - 0.67
+     - 1.45
+     - 1.02
+     - 2.48
+     - 0.67
+   * - trip_mv
+     - none
+     - 0.31
+     - 0.31
+     - 0.31
+     - 0.34
+     - 0.31
+   * - t_settle_ns
+     - at most 450
+     - 195.7
+     - 277.0
+     - 208.6
+     - 254.3
+     - 173.2
+   * - y1_start_mv
+     - at most 5
+     - 1.11
+     - 0.81
+     - 1.50
+     - 1.20
+     - 1.19
+   * - y2_start_mv
+     - at most 5
+     - 1.48
+     - 2.41
+     - 1.01
+     - 1.67
+     - 1.16
+   * - standby_ua
+     - none at the crossings
+     - 0.086
+     - 0.307
+     - 0.036
+     - 0.038
+     - 0.086
+
+The gaps and races are within 0.03 ns of the generator's figures above. The crossings
+configuration has no standby row, so standby_ua is printed only. The modulator and the loop
+benches were not run again at the crossings.
