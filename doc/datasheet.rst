@@ -174,7 +174,9 @@ Blocks
      - two-stage Miller: PMOS input pair (pfet_01v8_lvt, 4 x 20/2 um a side) on a long-channel
        NMOS mirror, class-AB common-source output (nfet_01v8_lvt and pfet_01v8_lvt, L = 0.35 um)
        set by a floating control pair and diode-connected replica stacks, 30 x 30 um MIM Miller
-       capacitor with a high-resistance poly nulling resistor
+       capacitor with a high-resistance poly nulling resistor. While en is low, a normal-Vt
+       header (20/0.15 um) cuts the output PMOS from vdda and a normal-Vt switch cuts the
+       floating PMOS.
    * - cmp
      - preamplifier (nfet_01v8_lvt pair, 8/1 um, with res_high_po loads of about 270 kohm and
        a tail of about 90 kohm, about 4 uA, gain about 10), StrongARM comparator (NMOS pair) and
@@ -183,8 +185,10 @@ Blocks
    * - phases
      - non-overlapping p1 and p2 from a free-running pair of phases with long-channel delay
        inverters, early p1e, DAC selects p2p and p2n, all with complements, and the wake
-       sequence from en in static flags, which a clear latch set by en low clears. cmp_rstb is low while en is low
-       and rises in the first p2, so the first bit after en is 0.
+       sequence from en in static flags, which a clear latch set by en low clears. cmp_rstb is
+       low while en is low and rises in the first p2, so the first bit after en is 0. The
+       output drivers' pull-ups and the p2 cores' pull-up stacks are pfet_01v8_hvt, which keeps
+       their leakage low while en is low.
    * - bias
      - NMOS diode at ibias, mirrors of 5 uA to op-amp 1 and 2.5 uA to op-amp 2, cut by en
 
@@ -220,23 +224,22 @@ corner's unit capacitance and the extracted wiring between the same nets.
 
    Triangular-weighted mean of the bitstream against DC input, on transistors at tt (integrators
    extracted, cmp, phases and bias from their netlists), at the five inputs of function_tt. Made
-   by ``doc/plots/weighted_mean.py`` from the mod bench's runs in the CI run of commit 1131232.
-   The largest error from (vin - 0.4 V)/1.0 V is 0.0017, at 0.65, 0.9 and 1.15 V.
+   by ``doc/plots/weighted_mean.py`` from the mod bench's runs in the CI run of commit b5d8f7c.
+   The largest error from (vin - 0.4 V)/1.0 V is 0.0022, at 1.15 V.
 
 .. figure:: int1_loop.png
 
    Loop gain and phase of integrator 1, extracted, at tt, frozen in p2 with out at 0.9 V and
-   loaded by integrator 2. Run: ``signoff sim signoff/abbdsm.toml int1_loop --corner tt`` at
-   commit 2590a6c, whose figures at tt equal those of the CI run of commit 3456262. The margin
-   here is 70.9 deg. pm_int1 takes the worst of six cases (p1 and p2, out at 0.5, 0.9 and
-   1.33 V), 70.7 deg at tt.
+   loaded by integrator 2. Made by ``doc/plots/int1_loop.py`` from the int1_loop run at tt in
+   the CI run of commit b5d8f7c. The margin here is 70.6 deg. pm_int1 takes the worst of six
+   cases (p1 and p2, out at 0.5, 0.9 and 1.33 V), 70.5 deg at tt.
 
 .. figure:: int1_settle.png
 
    Settling of integrator 1, extracted, at tt, run by the phases block from its 0.9 V reset: a
    rising step (vin 1.4 V, d = 0) and a falling one (vin 0.4 V, d = 1). The error is taken from
-   the output 5 us into a held p2. Run: ``signoff sim signoff/abbdsm.toml int1_settle --corner
-   tt`` at commit 2590a6c, whose figures at tt equal those of the CI run of commit 3456262.
+   the output 5 us into a held p2. Made by ``doc/plots/int1_settle.py`` from the int1_settle
+   run at tt in the CI run of commit b5d8f7c.
 
 Supply current
 --------------
@@ -254,7 +257,7 @@ above vssa, and the mirrors carry no current. The reference source may stay on t
 standby_current is the mean vdda current while en is low and clk runs, over half a clk period
 centred on a clk fall (0.25 to 0.75 us of the en_off_on bench). The window holds one clock edge
 and equal times at both clock levels. The figures below come from the en_off_on bench in the
-CI run of commit 1131232 (the whole modulator on transistors, integ1 and integ2 extracted, cmp,
+CI run of commit b5d8f7c (the whole modulator on transistors, integ1 and integ2 extracted, cmp,
 phases and bias from their netlists).
 
 .. list-table::
@@ -264,21 +267,24 @@ phases and bias from their netlists).
      - vdda current, en low
      - ibias pin, en low
    * - tt
-     - 0.096 uA
+     - 0.050 uA
      - 3.9 mV
    * - ss_cold
      - 0.020 uA
      - 3.9 mV
    * - ss_hot
-     - 0.126 uA
+     - 0.038 uA
      - 5.8 mV
    * - ff_hot
-     - 8.05 uA
+     - 0.593 uA
      - 3.8 mV
 
-The standby_current row allows at most 1 uA, which ff_hot misses. There each op-amp's output
-PMOS (pfet_01v8_lvt, 20/0.35 um), held off with its gate at vdda, leaks about 2.6 uA into its
-output, which reset holds at vcm, so the vcm pin takes that current. The row is open (see the
+The standby_current row allows at most 1 uA. While en is low, a normal-Vt header cuts each
+op-amp's lvt output PMOS from vdda and a normal-Vt switch cuts its floating PMOS, so neither lvt
+device has the supply across it, and each op-amp draws about 0.07 uA at ff_hot. The phase
+generator's output pull-ups and p2 cores and the comparator's d buffer, which sit off with the
+supply across them, are hvt. The rest of the ff_hot figure is the leakage of the phase
+generator's other normal-Vt gates (0.26 to 0.35 uA) and the clk fall inside the window (see the
 design note on standby current).
 
 Signal to noise and distortion
@@ -310,55 +316,55 @@ noise and distortion are summed from bin 6 to 2 kHz.
    * - tt
      - 5.61 uV
      - 3.35 uV
-     - 9.58 uV
+     - 9.53 uV
      - 4.56 uV
-     - 12.46 uV
+     - 12.42 uV
      - 86.1 dB
-     - 10.75 to 12.31 uV
-     - 86.4 dB
+     - 10.72 to 12.27 uV
+     - 86.3 dB
    * - ss_cold
      - 4.66 uV
      - 2.96 uV
-     - 8.50 uV
+     - 8.53 uV
      - 4.56 uV
-     - 11.11 uV
-     - 87.1 dB
-     - 9.41 to 10.75 uV
+     - 11.13 uV
+     - 87.0 dB
+     - 9.44 to 10.78 uV
      - 87.3 dB
    * - ss_hot
      - 5.77 uV
      - 3.51 uV
-     - 10.31 uV
+     - 10.29 uV
      - 4.56 uV
-     - 13.14 uV
+     - 13.13 uV
      - 85.6 dB
-     - 11.44 to 13.08 uV
-     - 85.7 dB
+     - 11.43 to 13.06 uV
+     - 85.8 dB
    * - ff_hot
      - 6.52 uV
-     - 3.61 uV
-     - 9.61 uV
+     - 3.60 uV
+     - 9.51 uV
      - 4.56 uV
-     - 12.99 uV
-     - 85.7 dB
-     - 11.24 to 12.94 uV
-     - 86.0 dB
+     - 12.91 uV
+     - 85.8 dB
+     - 11.16 to 12.85 uV
+     - 85.8 dB
 
 The budget columns are the in-band error at the input, printed by the model bench from the
 corner's capacitors and .noise figures and the ideal loop's quantisation noise (model/budget.py).
 The realised noise is the in-band rms of the three seeds' noise records at the input, against
-the budget's noise without quantisation. 84 dB allows 15.8 uV. The worst corner, ss_hot, gives
-85.7 dB against the specification's 84 dB, and the 90 dB stretch figure is met at no corner.
-Op-amp 1's folded noise is the largest term. Without its noise sequences the model gives 93.8
-to 95.0 dB, and the ideal loop 94.8 dB. The figures come from the model bench in the CI run of
-commit 1131232.
+the budget's noise without quantisation. 84 dB allows 15.8 uV. The worst corner, ff_hot, gives
+85.8 dB against the specification's 84 dB, with ss_hot 0.03 dB above it, and the 90 dB stretch
+figure is met at no corner. Op-amp 1's folded noise is the largest term. Without its noise
+sequences the model gives 94.4 to 96.0 dB, and the ideal loop 94.8 dB. The figures come from the
+model bench in the CI run of commit b5d8f7c.
 
 .. figure:: spectrum.png
 
-   Output spectrum of the model at ss_hot, the worst corner, with its worst noise seed, -3 dBFS
+   Output spectrum of the model at ff_hot, the worst corner, with its worst noise seed, -3 dBFS
    near 500 Hz, 2^16 bits under a 4-term Blackman-Harris window, in dB against a full-scale sine.
    Made by ``doc/plots/spectrum.py`` from the model bench's bitstream of the CI run of commit
-   1131232.
+   b5d8f7c.
 
 Model and transistors
 ---------------------
@@ -377,27 +383,27 @@ sequences here, because the transistor run is noiseless.
      - 0.9 V
      - 1.15 V
    * - tt
-     - 0.00048
-     - 0.00048
      - 0.00024
+     - 0
+     - 0.00072
    * - ss_cold
+     - 0.00024
+     - 0.00024
+     - 0.00024
+   * - ss_hot
      - 0
      - 0.00024
-     - 0.00048
-   * - ss_hot
      - 0.00024
-     - 0.00024
-     - 0.00048
    * - ff_hot
+     - 0.00024
      - 0.00072
      - 0.00072
-     - 0.00168
 
 The specification allows 0.005 at each point. The figures come from the agree bench in the CI
-run of commit 1131232. The triangular weights add up to 4160, so a weighted mean moves in steps
-of 0.00024 (a bit at the middle of the window weighs 0.0154), and most points differ by one to
-three such steps. The largest, at ff_hot and 1.15 V, follows op-amp 1's offset of 4.3 mV there, which
-the model takes from its transfer curve.
+run of commit b5d8f7c. The triangular weights add up to 4160, so a weighted mean moves in steps
+of 0.00024 (a bit at the middle of the window weighs 0.0154), and every point differs by at most
+three such steps. Op-amp 1's offset at ff_hot is 4.4 mV, which the model takes from its
+transfer curve.
 
 DC transfer
 -----------
@@ -447,7 +453,7 @@ derate.
      - 0
      - dec_route_violations, at most 0
 
-The figures come from the dec_sim and dec_flow benches in the CI run of commit 1131232. The
+The figures come from the dec_sim and dec_flow benches in the CI run of commit b5d8f7c. The
 kit has no Liberty file of the cells at 1.62 V or 1.98 V, so the slow corner is ss at 1.60 V
 (-40 C and 100 C) and the fast corner ff at 1.95 V and -40 C, the nearest that it has. The
 flow placed 961 cells, 161 of them flip-flops.
@@ -456,10 +462,10 @@ Area
 ----
 
 integ1 and integ2 are drawn, and their areas are the lvs figures (integ1.area_um2 and
-integ2.area_um2) of the CI run of commit 3456262. cmp, phases and bias are not drawn. Their areas
+integ2.area_um2) of the CI run of commit b5d8f7c. cmp, phases and bias are not drawn. Their areas
 are estimates from their devices, made by ``python3 scripts/area_estimate.py``. Each transistor
 counts as W x (L + 0.58 um), and each MIM capacitor as W x L. The sum is multiplied by a layout
-factor. For bias it is 2.63, the drawn area of the op-amp (73.5 x 94.7 um) over its own device
+factor. For bias it is 2.89, the drawn area of the op-amp (79.7 x 96.6 um) over its own device
 area. For cmp and phases, whose devices are near minimum size, it is 6.23, the area of the kit's
 sky130_fd_sc_hd__inv_1 over its device area, at half that cell's density. A res_high_po
 resistor of 0.35 um width is added at 1.16 um2 for each um of its length, the area that the
@@ -473,22 +479,22 @@ preamplifier's 630 um of resistor is most of the comparator's area.
      - Area
      - Source
    * - integ1
-     - 26,443 um2 (201.1 x 131.5 um)
+     - 27,638 um2 (207.3 x 133.3 um)
      - drawn
    * - integ2
-     - 22,089 um2 (166.6 x 132.6 um)
+     - 23,227 um2 (172.8 x 134.4 um)
      - drawn
    * - cmp
-     - 977 um2
+     - 981 um2
      - estimate, 31 devices
    * - phases
-     - 795 um2
-     - estimate, 201 devices
+     - 923 um2
+     - estimate, 186 devices
    * - bias
-     - 638 um2
+     - 702 um2
      - estimate, 10 devices
    * - modulator blocks
-     - about 51,000 um2
+     - about 53,500 um2
      - sum, without the wiring between the blocks
    * - sinc3
      - 31,881 um2 core (33,544 um2 die)

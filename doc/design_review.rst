@@ -413,14 +413,18 @@ and the decimator bench were found sound.
        each run. The same simulation ran twice across benches (mod and agree at the same corner
        and input), and the block decks of the model ran once for each agree run.
      - serious
-     - The phase generator was redrawn (S2). The modulator, wake and comparator benches run with
-       KLU and a 5 ns maximum step at reltol 1e-4, where a convergence record at the four
-       corners gives the same weighted mean as 0.25 ns runs. The default reltol is not adopted,
-       since the solver then let the comparator's latch drop its decision as p1 fell in some
-       runs, and a bit that flips within 100 ns of its clk fall now fails the run. The agree
-       bench runs only the decks that the noiseless model uses, no bench runs a deck twice, and
-       the planted integ2 fault reruns the capacitor ratio bench. The mod and agree benches
-       still run six of the same simulations, because the locked rows name both benches.
+     - The phase generator was redrawn (S2). The modulator bench runs with KLU and a 20 ns
+       maximum step at reltol 1e-4, whose convergence record at the four corners keeps the
+       weighted mean within 0.0005 of 0.25 ns runs, and the wake and comparator benches with a 5
+       ns step, recorded against 0.25 ns runs of their own. The comparator bench is clocked by
+       the generator's own p1 and cmp_rstb gates, the settling bench runs at KLU, reltol 1e-4
+       and a 5 ns step, and the model solves each update on its curve's grid interval. The
+       default reltol is not adopted, since the solver then let the comparator's latch drop its
+       decision as p1 fell in some runs, and a bit that flips within 100 ns of its clk fall now
+       fails the run. The agree bench runs only the decks that the noiseless model uses, no
+       bench runs a deck twice, and the planted integ2 fault reruns the capacitor ratio bench.
+       The mod and agree benches still run six of the same simulations, because the locked rows
+       name both benches.
      - The design note on simulation accuracy; the README's run-time table from the CI run.
    * - S2
      - The wake latches raced by less than a nanosecond and no bench measured it: two latches
@@ -458,11 +462,12 @@ and the decimator bench were found sound.
      - No row covered the vdda current with en low, and the current row left out the 10 uA
        reference without saying so.
      - minor
-     - An own row, standby_current, at most 1 uA. It is met at tt, ss_cold and ss_hot and
-       missed at ff_hot (8.0 uA), where the lvt output and floating PMOS of each op-amp leak.
-       Three attempts are recorded, none adopted, and the row stands in the pending list (design
-       note on standby current). The README and the datasheet say that the current row counts
-       vdda alone and what ibias does while en is low.
+     - An own row, standby_current, at most 1 uA. It was first missed at ff_hot (8.0 uA), where
+       the lvt output and floating PMOS of each op-amp leak. Normal-Vt switches now cut both in
+       each op-amp, drawn, and the phase generator's output pull-ups, its p2 cores and the
+       comparator's d buffer are hvt, so the row is met at every corner (design note on
+       standby current). The README and the datasheet say that the current row counts vdda
+       alone and what ibias does while en is low.
      - en_off_on (row standby_current, every corner).
    * - S7
      - Only the PMOS stack's sink of op-amp 1 was watched for headroom.

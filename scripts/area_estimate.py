@@ -70,7 +70,7 @@ def expand(subcircuits, name, nets, params, path, out):
 DIFFUSION = 0.58
 
 # drawn op-amp of layout/ota.tcl
-OTA_DRAWN_UM2 = 73.5 * 94.7
+OTA_DRAWN_UM2 = 79.7 * 96.6
 
 # the kit's Magic generator draws six 45 um segments of res_high_po_0p35 in 6.2 x 50.8 um,
 # guard ring included

@@ -38,32 +38,32 @@ with `vdac` = 1.4 V when d = 1 and 0.4 V otherwise.
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 1131232 on a clean clone with an empty HOME
+The figures below come from the `.ci/run` of commit b5d8f7c on a clean clone with an empty HOME
 (ngspice 45, sky130A, Icarus Verilog 13). integ1 and integ2 are simulated from their drawn
 layouts, extracted with capacitance only. The comparator, the phase generator and the bias
 block are not drawn and are simulated from their netlists, with junction areas and estimated
 wire loads, which is why signoff labels every transistor row "on the schematic". The view
-column names the netlist of the block that each row judges. The two offset rows are simulated
-on the schematic, as the specification asks. The SNDR is a figure of the model, whose
-parameters come from block simulations at the same corner. Each figure is the worst of the four
-corners. In that run signoff gave SIGNOFF PASS for integ1 and integ2 and SIGNOFF OPEN for
-abbdsm, where 38 of 39 rows were met, the standby current row is open in `signoff/pending`, and
-3 of 3 planted faults were caught. abbdsm is therefore not signed off.
+column names the netlist of the block that each row judges. The specification asks for the
+offset rows on the schematic, but signoff runs them on the extracted integ1, since that cell is
+drawn. The schematic gives 1.22 mV (see the offset figures below). The SNDR is a figure of the
+model, whose parameters come from block simulations at the same corner. Each figure is the worst
+of the four corners. In that run signoff gave SIGNOFF PASS for abbdsm, integ1 and integ2, with
+39 of 39 rows met and 3 of 3 planted faults caught in abbdsm.
 
 | row | specification | figure | worst at | view |
 |---|---|---|---|---|
-| pm_int1, integrator 1 loop phase margin, p1 and p2 | at least 55 deg | 70.7 deg | ff_hot | extracted |
-| pm_int2, integrator 2 loop phase margin, p1 and p2 | at least 55 deg | 67.0 deg | ss_hot | extracted |
-| settle_int1, 0.1 % settling of a 0.25 V step | at most 450 ns | 289 ns | ss_hot | extracted |
-| peak_source, sourced peak over quiescent | at least 5 | 30.1 | ss_hot | extracted |
-| peak_sink, sunk peak over quiescent | at least 5 | 6.89 | ff_hot | extracted |
-| offset_sigma, op-amp 1, 40 samples at tt | at most 2 mV | 1.25 mV | tt | schematic |
-| dc_115, weighted mean at 1.15 V | 0.73 to 0.77 | 0.7445 to 0.7486 | ff_hot | modulator |
-| sndr, -3 dBFS near 500 Hz, 2 kHz band, worst of three noise seeds | at least 84 dB | 85.7 dB | ss_hot | model |
-| current, analog supply at tt | at most 250 uA | 100.7 uA | tt, 0.45 V | modulator |
-| function_tt, error of the weighted mean, 5 inputs | at most 0.02 | 0.0017 | tt, 0.65 V | modulator |
-| function_corners, error, 3 inputs | at most 0.02 | 0.0055 | ff_hot, 1.15 V | modulator |
-| agreement, model against transistors, 3 inputs | at most 0.005 | 0.0017 | ff_hot, 1.15 V | model and modulator |
+| pm_int1, integrator 1 loop phase margin, p1 and p2 | at least 55 deg | 70.3 deg | ss_hot | extracted |
+| pm_int2, integrator 2 loop phase margin, p1 and p2 | at least 55 deg | 66.8 deg | ss_hot | extracted |
+| settle_int1, 0.1 % settling of a 0.25 V step | at most 450 ns | 288 ns | ss_hot | extracted |
+| peak_source, sourced peak over quiescent | at least 5 | 17.7 | ss_hot | extracted |
+| peak_sink, sunk peak over quiescent | at least 5 | 7.13 | ff_hot | extracted |
+| offset_sigma, op-amp 1, 40 samples at tt | at most 2 mV | 1.07 mV | tt | extracted |
+| dc_115, weighted mean at 1.15 V | 0.73 to 0.77 | 0.7447 to 0.7483 | ff_hot | modulator |
+| sndr, -3 dBFS near 500 Hz, 2 kHz band, worst of three noise seeds | at least 84 dB | 85.8 dB | ff_hot | model |
+| current, analog supply at tt | at most 250 uA | 99.4 uA | tt, 0.45 V | modulator |
+| function_tt, error of the weighted mean, 5 inputs | at most 0.02 | 0.0022 | tt, 1.15 V | modulator |
+| function_corners, error, 3 inputs | at most 0.02 | 0.0058 | ff_hot, 1.35 V | modulator |
+| agreement, model against transistors, 3 inputs | at most 0.005 | 0.0007 | tt and ff_hot | model and modulator |
 | dec_mismatches, decimator words that differ from the reference | 0 | 0 of 174 | | RTL |
 | dec_words, words compared | at least 100 | 174 | | RTL |
 | dec_reset_unknown, unknown output bits after reset | 0 | 0 | | RTL |
@@ -71,26 +71,26 @@ abbdsm, where 38 of 39 rows were met, the standby current row is open in `signof
 | dec_slack_fast, worst slack, fast, 5 % derate | at least 0 ns | 0.116 ns | | routed |
 | dec_route_violations | 0 | 0 | | routed |
 | stack_headroom, class-AB PMOS stack sink Vds (own row) | at least 100 mV | 471 mV | ss_cold | extracted |
-| source_headroom, op-amp 1 current sources, Vds less Vdsat (own row) | at least 50 mV | 51.8 mV | ff_hot | extracted |
-| gap12_min and gap12_max, p1 falling to p2 rising (own rows) | 5 to 30 ns | 10.2 to 19.3 ns | ff_hot, ss_hot | schematic |
-| gap21_min and gap21_max, p2 falling to p1 rising (own rows) | 5 to 30 ns | 9.50 to 19.3 ns | ff_hot, ss_hot | schematic |
-| p1e_lead, p1e falling ahead of p1 (own row) | at least 3 ns | 7.27 ns | ff_hot | schematic |
+| source_headroom, op-amp 1 current sources, Vds less Vdsat (own row) | at least 50 mV | 53.1 mV | ff_hot | extracted |
+| gap12_min and gap12_max, p1 falling to p2 rising (own rows) | 5 to 30 ns | 10.2 to 19.4 ns | ff_hot, ss_hot | schematic |
+| gap21_min and gap21_max, p2 falling to p1 rising (own rows) | 5 to 30 ns | 9.46 to 19.3 ns | ff_hot, ss_hot | schematic |
+| p1e_lead, p1e falling ahead of p1 (own row) | at least 3 ns | 7.28 ns | ff_hot | schematic |
 | wake_race, least race margin of the wake sequence (own row) | at least 3 ns | 9.67 ns | ff_hot | schematic |
 | switch_tau, (Ron + 1 kohm) x Cs1 (own row) | at most 40 ns | 11.3 ns | ss_cold | extracted |
-| noise_ota1, op-amp 1 input noise, 92 Hz to 2 kHz (own row) | at most 5 uV | 3.61 uV | ff_hot | extracted |
-| wake1_first_p1, en rising to the first p1 (own row) | 1.0 to 2.03 periods | 1.1104 to 1.1217 | ss_hot | modulator |
-| wake2_first_p1, the same after a short en low pulse (own row) | 1.0 to 2.03 periods | 1.7104 to 1.7217 | ss_hot | modulator |
-| wake_y1_start, y1 from vcm after the first p1 (own row) | at most 5 mV | 1.66 mV | ff_hot | modulator |
-| wake_y2_start, y2 from vcm after the first p1 (own row) | at most 5 mV | 1.36 mV | tt | modulator |
-| bs_en_low, bitstream while en is low (own row) | at most 0.1 V | 0.0001 V | ff_hot | modulator |
-| standby_current, vdda current while en is low (own row) | at most 1 uA | 8.05 uA, missed | ff_hot | modulator |
-| cmp_decide_time, decision at 1 mV overdrive (own row) | at most 20 ns | 2.45 ns | ss_hot | schematic |
-| cmp_trip_sigma, comparator trip point, 20 samples at tt (own row) | at most 20 mV | 8.48 mV | tt | schematic |
+| noise_ota1, op-amp 1 input noise, 92 Hz to 2 kHz (own row) | at most 5 uV | 3.60 uV | ff_hot | extracted |
+| wake1_first_p1, en rising to the first p1 (own row) | 1.0 to 2.03 periods | 1.1105 to 1.1218 | ss_hot | modulator |
+| wake2_first_p1, the same after a short en low pulse (own row) | 1.0 to 2.03 periods | 1.7105 to 1.7218 | ss_hot | modulator |
+| wake_y1_start, y1 from vcm after the first p1 (own row) | at most 5 mV | 1.18 mV | ss_hot | modulator |
+| wake_y2_start, y2 from vcm after the first p1 (own row) | at most 5 mV | 2.78 mV | ff_hot | modulator |
+| bs_en_low, bitstream while en is low (own row) | at most 0.1 V | 0.0000 V | every corner | modulator |
+| standby_current, vdda current while en is low (own row) | at most 1 uA | 0.593 uA | ff_hot | modulator |
+| cmp_decide_time, decision at 1 mV overdrive (own row) | at most 20 ns | 2.58 ns | ss_hot | schematic |
+| cmp_trip_sigma, comparator trip point, 20 samples at tt (own row) | at most 20 mV | 7.59 mV | tt | schematic |
 | ratio_a1, Cs1/Ci1 (own row) | 0.2475 to 0.2525 | 0.25047 to 0.25060 | ff_hot | extracted |
 | ratio_a2, Cs2/Ci2 (own row) | 0.2475 to 0.2525 | 0.25072 to 0.25093 | ff_hot | extracted |
 | ratio_b2, Cd2/Ci2 (own row) | 0.12375 to 0.12625 | 0.12569 to 0.12590 | ff_hot | extracted |
-| sndr_stretch | at least 90 dB | 85.7 dB, missed | ss_hot | model |
-| offset_sigma_stretch | at most 1.2 mV | 1.25 mV, missed | tt | schematic |
+| sndr_stretch | at least 90 dB | 85.8 dB, missed | ff_hot | model |
+| offset_sigma_stretch | at most 1.2 mV | 1.07 mV extracted, met; 1.22 mV on the schematic, missed | tt | extracted and schematic |
 
 The drive ratios divide the peak output current by the whole supply current of op-amp 1 at
 rest (59 uA at tt), not by the output stage's quiescent current alone (about 24 uA), so they
@@ -101,34 +101,39 @@ and is not part of it, and the same holds for the standby current row. The noise
 analysis and its devices are silent in transient. The model's noise sequences are sized from
 the closed-loop density of the same kind of estimate.
 
-The model's SNDR over its three seeds was 85.96 to 86.72 dB at ff_hot, and the worst seeds gave
-86.41 dB at tt, 87.25 dB at ss_cold and 85.67 dB at ss_hot. At ff_hot its noise budget is
-12.2 uV in the band for 85.7 dB, and the three records realised 11.2 to 12.9 uV.
+The model's SNDR over its three seeds was 85.81 to 86.35 dB at ff_hot, and the worst seeds gave
+86.26 dB at tt, 87.29 dB at ss_cold and 85.84 dB at ss_hot. At ff_hot its noise budget is
+12.9 uV in the band for 85.8 dB, and the three records realised 11.2 to 12.8 uV.
 
-The standby current is 0.020 to 0.126 uA at the other three corners. At ff_hot each op-amp's
-lvt output PMOS leaks into its output, which reset holds at vcm, and the row stands in
-`signoff/pending` after three recorded attempts (see the design note on standby current).
-source_headroom is met by 1.8 mV at ff_hot, where the class-AB top source xmtop keeps 51.8 mV.
+The standby current is 0.020 to 0.050 uA at the other three corners. While en is low, a
+normal-Vt header cuts each op-amp's lvt output PMOS from vdda and a normal-Vt switch cuts its
+floating PMOS, and the phase generator's output pull-ups, its p2 cores and the comparator's d
+buffer, which sit off with the supply across them, are hvt (see the design note on standby
+current). Most of the 0.593 uA at ff_hot is the phase generator's other gates.
+source_headroom is met by 3.1 mV at ff_hot, where the class-AB top source xmtop keeps 53.1 mV.
 The capacitor ratios count the MIM units at the corner's unit capacitance and the extracted
 wiring between the same nets.
 
 The planted faults are caught. A third Cs2 unit in integrator 2, drawn and in its schematic,
 reads a2 = 0.37584 to 0.37609 and fails ratio_a2 at every corner. A wake flag clocked like its
 neighbour moves the first p1 to 0.11 to 0.12 periods after en and fails wake1_first_p1 at every
-corner. A metal3 track set too close to the MIM units fails Magic's DRC of integ1 (128 errors).
+corner. A metal3 track set too close to the MIM units fails Magic's DRC of integ1 (128 errors)
+and of integ2 (133 errors), which the integ1 configuration loads.
 The decimator with its clamp left out gives 9 words that differ from the reference.
 
 Under mismatch, `make mismatch` ran the modulator at tt, 10 fixed-seed samples at each of 0.65
 and 1.15 V, outside CI. The weighted mean spread with a sigma of 0.0013 at both inputs, the
 largest error was 0.0029 and the vdda current was at most 109.2 uA (design note on the
-modulator under mismatch). That run was made before the phase generator's clear latch.
+modulator under mismatch). That run was made before the phase generator's clear latch and
+before the standby change of the op-amps, the phase generator and the comparator.
 
 The shortest bench of each block, the comparator bench, the phase generator bench and the
 modulator at 0.45 and 1.35 V were also run at the five crossings of process, supply,
 temperature and passives, outside CI (`make crossings`, recorded in doc/crossings.rst). Every
-row was met there. The phase generator bench was run there with the clear latch, the comparator
-bench with the preamplifier, and the other benches before both. The model and the decimator
-were never run at the crossings.
+row was met there. The phase generator, comparator, wake and settling benches were last run
+there with the standby change, and the loop, switch, drive, noise and modulator benches at
+commit c15ec81, before the comparator's preamplifier, the new phase generator and the standby
+change. The model and the decimator were never run at the crossings.
 
 ## Model and decimator
 
@@ -159,20 +164,22 @@ about the array centre. The switches stand under the array between two channels 
 trunks, the signal trunks above them and the clock trunks below them, so the summing node runs
 beside no clock line. Every port is a labelled trunk end on the right edge.
 
-The op-amp (73.5 x 94.7 um) stands in device rows with metal2 wiring channels between them. Its
+The op-amp (79.7 x 96.6 um) stands in device rows with metal2 wiring channels between them. Its
 input pair is two rows in ABBA order with a dummy finger at each end, common-centroid across the
 rows, in an n-well tied to the tail. The mirror load is one ABBA row, and the nbias diode sits
 between its two sinks. The floating PMOS and the PMOS replica each have a well of their own tied
-to their source. The Miller MIM capacitor sits beside the input pair.
+to their source. The output PMOS's standby header is drawn as two 10 um halves in the row
+beside it. The Miller MIM capacitor sits beside the input pair.
 
 | cell | capacitor array | size | area |
 |---|---|---|---|
-| integ1 | 4 Cs1 and 16 Ci1 units of 11.03 um, 5 x 4 inside a ring of 22 dummies | 201.1 x 131.5 um | 26,443 um2 |
-| integ2 | 2 Cs2, 1 Cd2, 8 Ci2 and 1 dummy unit of 7.76 um, 4 x 3 inside a ring of 18 dummies | 166.6 x 132.6 um | 22,089 um2 |
+| integ1 | 4 Cs1 and 16 Ci1 units of 11.03 um, 5 x 4 inside a ring of 22 dummies | 207.3 x 133.3 um | 27,638 um2 |
+| integ2 | 2 Cs2, 1 Cd2, 8 Ci2 and 1 dummy unit of 7.76 um, 4 x 3 inside a ring of 18 dummies | 172.8 x 134.4 um | 23,227 um2 |
 
-The areas are the lvs figures of the `.ci/run` of commit 3456262, where both cells have no DRC
-error in Magic's full rules nor in the kit's KLayout deck and match their schematics in LVS.
-Their extracted wiring adds 1,604 fF (integ1) and 1,265 fF (integ2). The wire-estimate capacitors
+The areas are the lvs figures of the `.ci/run` of commit b5d8f7c, where both cells have no DRC
+error in Magic's full rules nor in the kit's KLayout deck and match their schematics in LVS, and
+the sizes are the bounding boxes of the GDS that `make layout` wrote in that run. Their
+extracted wiring adds 1,653 fF (integ1) and 1,314 fF (integ2). The wire-estimate capacitors
 are gone from the schematics of ota, integ1 and integ2, since the extracted capacitance takes
 their place. `klayout -zz -r layout/plot_integ.py`, run after `make layout`, draws
 `doc/integ1_layout.png` and `doc/integ2_layout.png` from the GDS that Magic writes.
@@ -255,47 +262,49 @@ with en high), but that is a record of three runs and not a guarantee.
 
 ## Run time
 
-The modulator bench runs the transistor modulator for 162 us with KLU, a 5 ns maximum time step
-and reltol 1e-4 (see the design note on simulation accuracy). The figures below come from the
-`.ci/run` of commit 1131232 on a clean clone with an empty HOME, on 8 cores with nothing else
-running. It took 47 min 16 s and 361.7 minutes of CPU (21,570 s user and 130 s system, from
-`/usr/bin/time -v`). CI's aims of 180 minutes of CPU and 30 minutes on 8 cores are not met.
+The modulator bench runs the transistor modulator for 162 us with KLU, a 20 ns maximum time
+step and reltol 1e-4 (see the design note on simulation accuracy). The figures below come from
+the `.ci/run` of commit b5d8f7c on a clean clone with an empty HOME, on 8 cores with nothing
+else running. It took 39 min 47 s and 283.7 minutes of CPU (16,912 s user and 111 s system,
+from `/usr/bin/time -v`). CI's aims of 180 minutes of CPU and 30 minutes on 8 cores are not
+met.
 
 The run times of each bench come from `python3 scripts/run_times.py` on the run folders, from
 the first file of each run's folder to its last. Each run is one ngspice or Icarus process on
-one core, with eight at a time, and the runs add up to 359.4 minutes.
+one core, with eight at a time, and the runs add up to 281.8 minutes.
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| agree | 12 | 145.9 | 13.6 |
-| mod | 14 | 104.2 | 9.0 |
-| cmp_decide | 24 | 53.5 | 2.5 |
-| model | 4 | 31.4 | 8.1 |
-| phases_timing | 4 | 8.2 | 2.3 |
-| int1_settle | 4 | 7.4 | 2.2 |
-| dec_flow | 1 | 4.6 | 4.6 |
-| en_off_on | 4 | 1.4 | 0.4 |
-| int1_loop | 8 | 1.3 | 0.2 |
-| int2_loop | 8 | 0.8 | 0.1 |
-| the other seven | 61 | 0.9 | 0.1 |
+| agree | 12 | 126.2 | 11.6 |
+| mod | 14 | 119.9 | 9.5 |
+| model | 4 | 11.2 | 3.0 |
+| phases_timing | 4 | 7.3 | 1.9 |
+| cmp_decide | 24 | 5.5 | 0.3 |
+| dec_flow | 1 | 5.0 | 5.0 |
+| int1_settle | 4 | 2.9 | 0.7 |
+| en_off_on | 4 | 1.6 | 0.5 |
+| int1_loop | 4 | 0.8 | 0.2 |
+| the other eight | 65 | 1.4 | 0.1 |
 
-One modulator run at tt and 1.15 V took 6.88 minutes, 2.55 s of CPU a clock cycle, and the 14
-mod runs took 6.3 to 9.0 minutes. Each agree run simulates the same modulator deck at its DC
-point and then the block benches of the model at its corner: of the 145.9 minutes, the
-modulator took 89.5, the comparator bench 26.7, the settling bench 16.8 and the two block decks
-12.7. Six of agree's twelve modulator runs are at a DC point and corner that mod also runs, and
-every agree run repeats the block benches that the model bench runs at its corner, since the
-benches share no results. The comparator bench takes 2.2 minutes a run because it clocks the
-comparator with the whole phase generator, and its 20 mismatch samples run it 20 times.
+The 26 transistor modulator runs of mod and agree took 219.7 minutes, 6.8 to 9.5 minutes
+each, and the one at tt and 1.15 V took 9.3 minutes, 3.4 s of CPU a clock cycle. Of agree's
+126.2 minutes, the modulator took 99.8 and the block decks of the model 26.2. Six of agree's
+twelve modulator runs are at a DC point and corner that mod also runs, and every agree run
+repeats the block decks that the model bench runs at its corner, since the benches share no
+results. The locked rows name both benches, so only the lock's keeper could let one bench serve
+both.
 
-The modulator configuration's rows took 2736 s of the wall time and its three planted faults
-44 s. The unit tests, the layouts and both integrator configurations took the rest, about
-one minute.
+Against the CI run of commit 1131232 (361.7 minutes), the comparator bench fell from 53.5 to
+5.5 minutes and its share of agree and model from 36.0 to 3.9, since it now clocks the
+comparator through the generator's own p1 and cmp_rstb gates in place of the whole generator.
+The model's Icarus runs fell from about 200 s to 25 s a corner, as each update is now solved on
+its curve's grid interval, and the settling bench from 7.4 to 2.9 minutes at its new setting
+(16.8 to 7.9 in agree). The modulator
+runs took longer than in that run (6.3 to 9.0 minutes then), although the 20 ns step takes a
+fifth fewer time points and the standby change added 3 % more Newton iterations on a 22 us
+copy of the deck. Their time is not repeatable on this machine: the same 22 us deck took 52.6
+s and 68.4 s of CPU in two runs one after the other with nothing else running.
 
-A second clean-clone `.ci/run` at commit c661a0a, where only documents and one test comment had
-changed, gave the same figures in every row, the same verdicts, 45 min 47 s and 347.6 minutes
-of CPU (20,734 s user and 124 s system).
-
-The last clean-clone `.ci/run`, at commit 1b254a5 (a document changed since), exited with
-status 0 in 50 min 40 s and 389.7 minutes of CPU (23,238 s user and 142 s system), with
-the same verdicts.
+The modulator configuration's rows took 2266 s of the wall time and its three planted faults
+56 s. The unit tests, the layouts and both integrator configurations took the rest, about one
+minute.
