@@ -45,7 +45,7 @@ block are not drawn and are simulated from their netlists, with junction areas a
 wire loads, which is why signoff labels every transistor row "on the schematic". The view
 column names the netlist of the block that each row judges. The specification asks for the
 offset rows on the schematic, but signoff runs them on the extracted integ1, since that cell is
-drawn. The schematic gives 1.22 mV (see the offset figures below). The SNDR is a figure of the
+drawn. The schematic gives 1.22 mV (design note on op-amp 1 offset). The SNDR is a figure of the
 model, whose parameters come from block simulations at the same corner. Each figure is the worst
 of the four corners. In that run signoff gave SIGNOFF PASS for abbdsm, integ1 and integ2, with
 39 of 39 rows met and 3 of 3 planted faults caught in abbdsm.
