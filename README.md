@@ -109,7 +109,8 @@ The standby current is 0.020 to 0.050 uA at the other three corners. While en is
 normal-Vt header cuts each op-amp's lvt output PMOS from vdda and a normal-Vt switch cuts its
 floating PMOS, and the phase generator's output pull-ups, its p2 cores and the comparator's d
 buffer, which sit off with the supply across them, are hvt (see the design note on standby
-current). Most of the 0.593 uA at ff_hot is the phase generator's other gates.
+current). Of the 0.593 uA at ff_hot, the phase generator's other gates leak 0.26 to 0.35 uA
+and the op-amps 0.13 uA, and the clk fall inside the bench's window adds the rest.
 source_headroom is met by 3.1 mV at ff_hot, where the class-AB top source xmtop keeps 53.1 mV.
 The capacitor ratios count the MIM units at the corner's unit capacitance and the extracted
 wiring between the same nets.
@@ -264,47 +265,50 @@ with en high), but that is a record of three runs and not a guarantee.
 
 The modulator bench runs the transistor modulator for 162 us with KLU, a 20 ns maximum time
 step and reltol 1e-4 (see the design note on simulation accuracy). The figures below come from
-the `.ci/run` of commit b5d8f7c on a clean clone with an empty HOME, on 8 cores with nothing
-else running. It took 39 min 47 s and 283.7 minutes of CPU (16,912 s user and 111 s system,
-from `/usr/bin/time -v`). CI's aims of 180 minutes of CPU and 30 minutes on 8 cores are not
+the `.ci/run` of commit b1b6592 on a clean clone with an empty HOME, on 8 cores with nothing
+else running. It took 31 min 54 s and 230.0 minutes of CPU (13,708 s user and 94 s system, from
+`/usr/bin/time -v`), and gave the same value in every row as the run of commit b5d8f7c that
+the results above come from. CI's aims of 180 minutes of CPU and 30 minutes on 8 cores are not
 met.
 
 The run times of each bench come from `python3 scripts/run_times.py` on the run folders, from
 the first file of each run's folder to its last. Each run is one ngspice or Icarus process on
-one core, with eight at a time, and the runs add up to 281.8 minutes.
+one core, with eight at a time, and the runs add up to 225.9 minutes.
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| agree | 12 | 126.2 | 11.6 |
-| mod | 14 | 119.9 | 9.5 |
-| model | 4 | 11.2 | 3.0 |
-| phases_timing | 4 | 7.3 | 1.9 |
-| cmp_decide | 24 | 5.5 | 0.3 |
-| dec_flow | 1 | 5.0 | 5.0 |
-| int1_settle | 4 | 2.9 | 0.7 |
-| en_off_on | 4 | 1.6 | 0.5 |
-| int1_loop | 4 | 0.8 | 0.2 |
-| the other eight | 65 | 1.4 | 0.1 |
+| agree | 12 | 102.5 | 9.8 |
+| mod | 14 | 89.8 | 6.8 |
+| model | 4 | 10.1 | 2.8 |
+| phases_timing | 4 | 7.6 | 2.2 |
+| cmp_decide | 24 | 5.6 | 0.3 |
+| dec_flow | 1 | 4.7 | 4.7 |
+| int1_settle | 4 | 2.2 | 0.6 |
+| en_off_on | 4 | 1.6 | 0.4 |
+| int1_loop | 4 | 0.6 | 0.2 |
+| the other eight | 65 | 1.1 | 0.1 |
 
-The 26 transistor modulator runs of mod and agree took 219.7 minutes, 6.8 to 9.5 minutes
-each, and the one at tt and 1.15 V took 9.3 minutes, 3.4 s of CPU a clock cycle. Of agree's
-126.2 minutes, the modulator took 99.8 and the block decks of the model 26.2. Six of agree's
+The 26 transistor modulator runs of mod and agree took 169.9 minutes, 5.5 to 7.8 minutes
+each, and the one at tt and 1.15 V took 6.56 minutes, 2.43 s of CPU a clock cycle. Of agree's
+102.5 minutes, the modulator took 80.2 and the block decks of the model 22.2. Six of agree's
 twelve modulator runs are at a DC point and corner that mod also runs, and every agree run
 repeats the block decks that the model bench runs at its corner, since the benches share no
 results. The locked rows name both benches, so only the lock's keeper could let one bench serve
 both.
 
 Against the CI run of commit 1131232 (361.7 minutes), the comparator bench fell from 53.5 to
-5.5 minutes and its share of agree and model from 36.0 to 3.9, since it now clocks the
+5.6 minutes and its share of agree and model from 36.0 to 3.4, since it now clocks the
 comparator through the generator's own p1 and cmp_rstb gates in place of the whole generator.
-The model's Icarus runs fell from about 200 s to 25 s a corner, as each update is now solved on
-its curve's grid interval, and the settling bench from 7.4 to 2.9 minutes at its new setting
-(16.8 to 7.9 in agree). The modulator
-runs took longer than in that run (6.3 to 9.0 minutes then), although the 20 ns step takes a
-fifth fewer time points and the standby change added 3 % more Newton iterations on a 22 us
-copy of the deck. Their time is not repeatable on this machine: the same 22 us deck took 52.6
-s and 68.4 s of CPU in two runs one after the other with nothing else running.
+The model's Icarus runs fell from about 200 s to 25 to 35 s a corner, as each update is now
+solved on its curve's grid interval, and the settling bench from 7.4 to 2.2 minutes at its new
+setting (16.8 to 6.2 in agree). The 20 ns step takes a fifth fewer time points in a modulator
+run, and the standby change adds 3 % more Newton iterations (both on a 22 us copy of the deck).
 
-The modulator configuration's rows took 2266 s of the wall time and its three planted faults
-56 s. The unit tests, the layouts and both integrator configurations took the rest, about one
+CPU time is not repeatable on this machine. The `.ci/run` of commit b5d8f7c, with the same
+code, took 39 min 47 s and 283.7 minutes of CPU (16,912 s user and 111 s system), its modulator
+runs 6.8 to 9.5 minutes each, and the same 22 us deck took 52.6 s and 68.4 s of CPU in two runs
+one after the other with nothing else running.
+
+The modulator configuration's rows took 1789 s of the wall time and its three planted faults
+62 s. The unit tests, the layouts and both integrator configurations took the rest, about one
 minute.
