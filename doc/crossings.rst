@@ -669,6 +669,6 @@ at every crossing. It took 16 minutes of CPU for the 20 runs.
      - 0.038
      - 0.086
 
-The gaps and races are within 0.03 ns of the generator's figures above. The crossings
+The gaps and races are within 0.07 ns of the generator's figures above. The crossings
 configuration has no standby row, so standby_ua is printed only. The modulator and the loop
 benches were not run again at the crossings.

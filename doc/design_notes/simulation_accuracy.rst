@@ -202,6 +202,12 @@ reference runs took 2,780 to 3,100 s of CPU and the 20 ns runs 380 to 510 s, whi
 simulations shared the 8 cores, so these figures compare only with each other. The first record
 above, also taken under load, gave 2.14 s a clock cycle at 5 ns and 1.84 s at 20 ns.
 
+The op-amps' standby switches and the hvt devices of the phase generator and the comparator
+(design note on standby current) came after this record, which was not repeated with them. On a
+22 us copy of the deck they add 3 % more Newton iterations at a 20 ns step. Every modulator run
+of CI fails if it loses a bit or its reset, and the CI runs of commits b5d8f7c and b1b6592 lost
+none.
+
 The wake bench was run with the adopted setting against a 0.25 ns, reltol 1e-4 reference at the
 four corners on the same netlists. The wake times agree to 0.0001 period, the start figures to
 0.03 mV and the standby current to 0.003 uA, in 17 s of CPU against 83 s for the reference

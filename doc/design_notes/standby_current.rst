@@ -293,9 +293,9 @@ Three changes were adopted together.
 - The comparator's d buffer pull-up is pfet_01v8_hvt at 3 um in place of 2 um.
 
 With all three on the schematic (``signoff sim signoff/abbdsm.toml en_off_on --schematic``), the
-bench read 0.592 uA at ff_hot, and the generator bench's figures moved by at most 0.04 ns at
-every corner. With the integrators extracted, at commit 8890d37, which joined the three
-changes, the wake bench gave:
+bench read 0.592 uA at ff_hot. In the CI run of commit b5d8f7c, every gap, lead and race of the
+generator bench was within 0.08 ns of the CI run of commit 1b254a5, at every corner. With the
+integrators extracted, at commit 8890d37, which joined the three changes, the wake bench gave:
 
 .. list-table::
    :header-rows: 1

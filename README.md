@@ -110,7 +110,8 @@ normal-Vt header cuts each op-amp's lvt output PMOS from vdda and a normal-Vt sw
 floating PMOS, and the phase generator's output pull-ups, its p2 cores and the comparator's d
 buffer, which sit off with the supply across them, are hvt (see the design note on standby
 current). Of the 0.593 uA at ff_hot, the phase generator's other gates leak 0.26 to 0.35 uA
-and the op-amps 0.13 uA, and the clk fall inside the bench's window adds the rest.
+and the op-amps 0.13 uA (device currents of a scratch copy of the ff_hot deck on the
+schematic), and the clk fall inside the bench's window adds the rest.
 source_headroom is met by 3.1 mV at ff_hot, where the class-AB top source xmtop keeps 53.1 mV.
 The capacitor ratios count the MIM units at the corner's unit capacitance and the extracted
 wiring between the same nets.
