@@ -284,7 +284,7 @@ op-amp's lvt output PMOS from vdda and a normal-Vt switch cuts its floating PMOS
 device has the supply across it, and each op-amp draws about 0.07 uA at ff_hot. The phase
 generator's output pull-ups and p2 cores and the comparator's d buffer, which sit off with the
 supply across them, are hvt. The rest of the ff_hot figure is the leakage of the phase
-generator's other normal-Vt gates (0.26 to 0.35 uA) and the clk fall inside the window (see the
+generator's other normal-Vt gates (0.26 to 0.35 uA in a schematic scratch deck) and the clk fall inside the window (see the
 design note on standby current).
 
 Signal to noise and distortion
