@@ -266,50 +266,51 @@ with en high), but that is a record of three runs and not a guarantee.
 
 The modulator bench runs the transistor modulator for 162 us with KLU, a 20 ns maximum time
 step and reltol 1e-4 (see the design note on simulation accuracy). The figures below come from
-the `.ci/run` of commit b1b6592 on a clean clone with an empty HOME, on 8 cores with nothing
-else running. It took 31 min 54 s and 230.0 minutes of CPU (13,708 s user and 94 s system, from
-`/usr/bin/time -v`), and gave the same value in every row as the run of commit b5d8f7c that
-the results above come from. CI's aims of 180 minutes of CPU and 30 minutes on 8 cores are not
-met.
+the `.ci/run` of commit f318285 on a clean clone with an empty HOME, on 8 cores with nothing
+else running. It exited with status 0 in 40 min 34 s and took 287.7 minutes of CPU (17,149 s
+user and 111 s system, from `/usr/bin/time -v`), and gave the same value in every row as the
+run of commit b5d8f7c that the results above come from. CI's aims of 180 minutes of CPU and 30
+minutes on 8 cores are not met.
 
 The run times of each bench come from `python3 scripts/run_times.py` on the run folders, from
 the first file of each run's folder to its last. Each run is one ngspice or Icarus process on
-one core, with eight at a time, and the runs add up to 225.9 minutes.
+one core, with eight at a time, and the runs add up to 282.8 minutes.
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| agree | 12 | 102.5 | 9.8 |
-| mod | 14 | 89.8 | 6.8 |
-| model | 4 | 10.1 | 2.8 |
-| phases_timing | 4 | 7.6 | 2.2 |
-| cmp_decide | 24 | 5.6 | 0.3 |
-| dec_flow | 1 | 4.7 | 4.7 |
-| int1_settle | 4 | 2.2 | 0.6 |
-| en_off_on | 4 | 1.6 | 0.4 |
-| int1_loop | 4 | 0.6 | 0.2 |
-| the other eight | 65 | 1.1 | 0.1 |
+| mod | 14 | 122.0 | 10.1 |
+| agree | 12 | 120.9 | 11.3 |
+| model | 4 | 13.3 | 3.5 |
+| phases_timing | 4 | 8.9 | 2.5 |
+| cmp_decide | 24 | 6.0 | 0.3 |
+| dec_flow | 1 | 4.9 | 4.9 |
+| int1_settle | 4 | 3.0 | 0.9 |
+| en_off_on | 4 | 1.8 | 0.5 |
+| int1_loop | 4 | 0.7 | 0.2 |
+| the other eight | 65 | 1.4 | 0.1 |
 
-The 26 transistor modulator runs of mod and agree took 169.9 minutes, 5.5 to 7.8 minutes
-each, and the one at tt and 1.15 V took 6.56 minutes, 2.43 s of CPU a clock cycle. Of agree's
-102.5 minutes, the modulator took 80.2 and the block decks of the model 22.2. Six of agree's
+The 26 transistor modulator runs of mod and agree took 217.8 minutes, 7.2 to 10.1 minutes
+each, and the one at tt and 1.15 V took 9.94 minutes, 3.7 s of CPU a clock cycle. Of agree's
+120.9 minutes, the modulator took 95.8 and the block decks of the model 24.9. Six of agree's
 twelve modulator runs are at a DC point and corner that mod also runs, and every agree run
 repeats the block decks that the model bench runs at its corner, since the benches share no
 results. The locked rows name both benches, so only the lock's keeper could let one bench serve
 both.
 
 Against the CI run of commit 1131232 (361.7 minutes), the comparator bench fell from 53.5 to
-5.6 minutes and its share of agree and model from 36.0 to 3.4, since it now clocks the
+6.0 minutes and its share of agree and model from 36.0 to 3.8, since it now clocks the
 comparator through the generator's own p1 and cmp_rstb gates in place of the whole generator.
-The model's Icarus runs fell from about 200 s to 25 to 35 s a corner, as each update is now
-solved on its curve's grid interval, and the settling bench from 7.4 to 2.2 minutes at its new
-setting (16.8 to 6.2 in agree). The 20 ns step takes a fifth fewer time points in a modulator
+The model's Icarus runs fell from about 200 s to 35 to 41 s a corner, as each update is now
+solved on its curve's grid interval, and the settling bench from 7.4 to 3.0 minutes at its new
+setting (16.8 to 7.0 in agree). The 20 ns step takes a fifth fewer time points in a modulator
 run, and the standby change adds 3 % more Newton iterations (both on a 22 us copy of the deck).
 
-CPU time is not repeatable on this machine. The `.ci/run` of commit b5d8f7c, with the same
-code, took 39 min 47 s and 283.7 minutes of CPU (16,912 s user and 111 s system), its modulator
-runs 6.8 to 9.5 minutes each, and the same 22 us deck took 52.6 s and 68.4 s of CPU in two runs
-one after the other with nothing else running.
+CPU time is not repeatable on this machine. Two more clean-clone runs of the same code gave the
+same values in every row: commit b5d8f7c in 39 min 47 s and 283.7 minutes of CPU (16,912 s user
+and 111 s system), and commit b1b6592 in 31 min 54 s and 230.0 minutes (13,708 s user and 94 s
+system), whose modulator runs took 5.5 to 7.8 minutes each. The same 22 us deck took 52.6 s and
+68.4 s of CPU in two runs one after the other with nothing else running.
 
-The modulator configuration's rows took 1789 s of the wall time and its three planted faults
-62 s. The unit tests, the layouts and both integrator configurations took the rest, about one
+The modulator configuration's rows took 2280 s of the wall time and its three planted faults
+87 s. The unit tests, the layouts and both integrator configurations took the rest, about one
 minute.
