@@ -23,9 +23,9 @@ def weighted_mean(bits, first=FIRST_BIT, count=BIT_COUNT):
     return sum(weight * bit for weight, bit in zip(weights, chosen)) / sum(weights)
 
 
-def read_bits(path, vdd, release="v(xdut.rstb)"):
+def read_bits(path, vdd, release="v(xdut.rstb)", level="v(vin_s)"):
     """bs read at each falling edge of clk after the reset is released, as 0 or 1, with the input level."""
-    time, (clock, stream, source, reset) = read_columns(path, ["v(clk)", "v(bs)", "v(vin_s)", release])
+    time, (clock, stream, source, reset) = read_columns(path, ["v(clk)", "v(bs)", level, release])
     released = crossings(time, reset, vdd / 2, rising=True)
     if not released:
         raise MeasureError(f"{release} never rises, so the modulator never left its reset")
