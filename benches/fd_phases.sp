@@ -140,7 +140,6 @@ save v(clk) v(en) v(chop) v(p1) v(p1e) v(p2) v(p2p) v(p2n) v(rst) v(cmp_rstb) v(
 + v(xfd.xph.clkb) v(xfd.xph.phase1) v(xfd.xph.phase2) v(xfd.xph.late1) v(xfd.xph.extb) v(xfd.xph.wake1)
 + v(xfd.xph.wake2) v(xfd.xph.wake3) v(xfd.xph.release) v(xfd.xph.run) v(xfd.xph.cmp_run)
 run
-rusage totalcputime
 wrdata fd_phases.txt v(clk) v(en) v(chop) v(p1) v(p1e) v(p2) v(p2p) v(p2n) v(rst) v(cmp_rstb) v(ch) v(chb)
 + v(cmr) v(cmrb) v(xfd.xph.clkb) v(xfd.xph.phase1) v(xfd.xph.phase2) v(xfd.xph.late1) v(xfd.xph.extb)
 + v(xfd.xph.wake1) v(xfd.xph.wake2) v(xfd.xph.wake3) v(xfd.xph.release) v(xfd.xph.run) v(xfd.xph.cmp_run)

@@ -15,8 +15,8 @@ xph clk en d p1 p1b p1e p1eb p2 p2b p2p p2pb p2n p2nb rst rstb cmp_rstb vdda vss
 xhold chop rstb hold vdda vssa phases_nand2
 xholdb hold holdb vdda vssa phases_inv
 
-* chopper clock: p1 delayed, so that ch moves well inside the gap after p1 whatever the load on p1.
-* The long devices set the delay and l=0.5 sharpens the ramp, as in the gap delays of phases.
+* chopper clock: p1 delayed, so that ch moves near the middle of the gap after p1. The long
+* devices set the delay and l=0.5 sharpens the ramp, as in the gap delays of phases.
 xckd1 p1 ck_1 vdda vssa phases_inv wp=0.42 wn=0.42 l=2.3
 xckd2 ck_1 ck_2 vdda vssa phases_inv wp=0.42 wn=0.42 l=2.3
 xckd3 ck_2 ckb vdda vssa phases_inv l=0.5
