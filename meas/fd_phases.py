@@ -147,7 +147,7 @@ def chopper(time, named, vdd):
     return {
         "ch_lead": lead, "ch_margin": margin, "ch_toggles_min": low, "ch_toggles_max": high,
         "ch_hold_faults": faults, "ch_cross_min": min(levels), "ch_cross_max": max(levels),
-        "cmr_gap": min(after, before), "cmr_pulses_min": pulses_low, "cmr_pulses_max": pulses_high,
+        "cmr_gap": min(after, before), "cmr_after_p2": after, "cmr_before_p1": before, "cmr_pulses_min": pulses_low, "cmr_pulses_max": pulses_high,
     }
 
 
@@ -168,7 +168,7 @@ def main(argv=None):
     for name, value in margins.items():
         print(f"race_{name}_ns = {value * 1e9:.3f}")
     print(f"race_ns = {min(margins.values()) * 1e9:.3f}")
-    for name in ("ch_lead", "ch_margin", "cmr_gap"):
+    for name in ("ch_lead", "ch_margin", "cmr_gap", "cmr_after_p2", "cmr_before_p1"):
         print(f"{name}_ns = {chopping[name] * 1e9:.3f}")
     for name in ("ch_toggles_min", "ch_toggles_max", "ch_hold_faults", "cmr_pulses_min", "cmr_pulses_max"):
         print(f"{name} = {chopping[name]}")

@@ -130,7 +130,9 @@ class Chopper(ScratchFile):
         _, early = self.measure(FdSequence(refresh=(3.0, 10.0)))
         _, late = self.measure(FdSequence(refresh=(5.0, 13.0)))
         self.assertAlmostEqual(early["cmr_gap_ns"], 3.0, delta=0.3)
+        self.assertAlmostEqual(early["cmr_before_p1_ns"], 4.0, delta=0.3)
         self.assertAlmostEqual(late["cmr_gap_ns"], 1.0, delta=0.3)
+        self.assertAlmostEqual(late["cmr_after_p2_ns"], 5.0, delta=0.3)
 
     def test_refresh_into_p1_reads_negative(self):
         _, figures = self.measure(FdSequence(refresh=(3.0, 16.0)))
