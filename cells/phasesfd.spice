@@ -1,5 +1,4 @@
-* clock phases of the fully differential modulator: the single-ended phases, the chopper clock
-* and the cmfb refresh pulse
+* clock phases of the differential modulator, with the chopper clock and the cmfb refresh
 
 * transmission gate of the chopper flip-flop
 .subckt phasesfd_pass a b on onb vdda vssa
@@ -34,7 +33,7 @@ xsfwd s hold sb vdda vssa phases_nor2
 xsfb sb sfb vdda vssa phases_inv
 xskeep sfb s ck ckb vdda vssa phasesfd_pass
 xtoggle sb toggle vdda vssa phases_inv
-xoch toggle ch chb vdda vssa phases_driver wp=1.25 wn=0.5 $ 50 fF, eight chopper gates a side
+xoch toggle ch chb vdda vssa phases_driver wp=1.25 wn=0.5 $ 50 fF, eight chopper gates on each output
 
 * cmfb refresh: high from a short delay after p2 falls until well ahead of p1e
 xcmd1 p2 cm_1 vdda vssa phases_inv wp=0.42 wn=0.42 l=1.5
