@@ -3,68 +3,33 @@ fully differential phase generator timing with the gate loads of both sides
 .include ../cells/phases.spice
 .include ../cells/cmp.spice
 
-* one side's switch gates in integ1fd and integ2fd, each channel at the level that it switches
+* one side's switch gates in integ1fd and integ2fd, each line's gates of one kind lumped into one
+* device of their total width, its channel at the level that they switch
 .subckt side_load p1 p1b p1e p2 p2b p2p p2pb p2n p2nb rst rstb vcm vgnd vrefp vrefn vdda vssa
-xsinn vcm p1 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinp vcm p1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrpn vrefp p2p vrefp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrpp vrefp p2pb vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrnn vrefn p2n vrefn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrnp vrefn p2nb vrefn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsgnd1 vgnd p1e vgnd vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xssum1 vgnd p2 vgnd vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsum1 vgnd rst vgnd vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrcmn1 vcm rst vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrcmp1 vcm rstb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsyn vcm p1 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsyp vcm p1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xscn vcm p2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xscp vcm p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdcn vcm p1 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdcp vcm p1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrpn vrefp p2p vrefp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrpp vrefp p2pb vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrnn vrefn p2n vrefn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrnp vrefn p2nb vrefn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsgnd2 vgnd p1e vgnd vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xssum2 vgnd p2 vgnd vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsum2 vgnd rst vgnd vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrcmn2 vcm rst vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrcmp2 vcm rstb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1 vcm p1 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ input, y1 and dac vcm switches
+xp1b vcm p1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp1e vgnd p1e vgnd vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ both plates to vgnd
+xp2 vgnd p2 vgnd vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ both plates to the sums
+xp2cm vcm p2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ integ2's vcm switch
+xp2b vcm p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2p vrefp p2p vrefp vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one dac switch in each integrator
+xp2pb vrefp p2pb vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp2n vrefn p2n vrefn vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2nb vrefn p2nb vrefn vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrst vgnd rst vgnd vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ both sum resets
+xrstcm vcm rst vcm vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ both output resets
+xrstb vcm rstb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends side_load
 
-* one op-amp's own gates: the wake gates of ota, two cmfb reset switches and six refresh switches
-* on each of cmr and cmrb, estimated until otafd is placed here
+* one op-amp's own gates, estimated until otafd is placed here: the wake gates of ota, two cmfb
+* reset switches and six refresh switches on each of cmr and cmrb, all w=1
 .subckt opamp_load cmr cmrb rst rstb vcm vdda vssa
 xholdp vdda rstb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdn vssa rstb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset1 vcm rst vcm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset2 vcm rst vcm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefn1 vcm cmr vcm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefn2 vcm cmr vcm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefn3 vcm cmr vcm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefn4 vcm cmr vcm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefn5 vcm cmr vcm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefn6 vcm cmr vcm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefp1 vcm cmrb vcm vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefp2 vcm cmrb vcm vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefp3 vcm cmrb vcm vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefp4 vcm cmrb vcm vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefp5 vcm cmrb vcm vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefp6 vcm cmrb vcm vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset vcm rst vcm vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefresh vcm cmr vcm vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrefreshb vcm cmrb vcm vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends opamp_load
-
-* op-amp 1's input and output choppers, four switches a side on each clock, at the summing nodes
-.subckt chopper_load clock vgnd vssa
-xc1 vgnd clock vgnd vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2 vgnd clock vgnd vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc3 vgnd clock vgnd vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc4 vgnd clock vgnd vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5 vgnd clock vgnd vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc6 vgnd clock vgnd vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc7 vgnd clock vgnd vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc8 vgnd clock vgnd vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends chopper_load
 
 * supply and references
 vdda vdda 0 {vdd}
@@ -77,20 +42,20 @@ rcm vcm_s vcm 50
 vgnd vgnd_s 0 {v_gnd}
 rgnd vgnd_s vgnd 50
 
-* clock 1 MHz with 5 ns edges through 50 ohm. en rises at 0.9 us while clk is low, falls at
-* 3.1 us inside p1 and rises again at 3.3 us while clk is high, so both wakes are seen. chop
-* rises in the first reset and falls at 7.25 us inside p1, so that the p1 ending at 2.5 us and
-* the one ending at 7.5 us leave ch held, and the en fall catches ch low.
-vclk clk_s 0 pulse(0 {vdd} 0 5n 5n 495n 1u)
+* clock 1 MHz with 5 ns edges through 50 ohm, first rising at 0.5 us. en rises at 0.3 us while
+* clk is low, falls at 2.6 us inside p1 and rises again at 2.8 us while clk is high, so both wakes
+* are seen and the first ends with ch low. chop rises in the first reset and falls at 6.75 us
+* inside p1, so that the p1 ending at 7.0 us leaves ch held.
+vclk clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clk_s clk 50
-ven en_s 0 pwl(0 0 0.9u 0 0.905u {vdd} 3.1u {vdd} 3.105u 0 3.3u 0 3.305u {vdd})
+ven en_s 0 pwl(0 0 0.3u 0 0.305u {vdd} 2.6u {vdd} 2.605u 0 2.8u 0 2.805u {vdd})
 ren en_s en 50
-vchop chop_s 0 pwl(0 0 1.75u 0 1.755u {vdd} 7.25u {vdd} 7.255u 0)
+vchop chop_s 0 pwl(0 0 1.25u 0 1.255u {vdd} 6.75u {vdd} 6.755u 0)
 rchop chop_s chop 50
 
 * decision 1, 0, 0, 1 repeated, changing 20 ns after each clk rise as the comparator's does
-vd d_s 0 pulse(0 {vdd} 20n 1n 1n 999n 4u)
-vd2 d_s2 0 pulse(0 {vdd} 3.02u 1n 1n 999n 4u)
+vd d_s 0 pulse(0 {vdd} 520n 1n 1n 999n 4u)
+vd2 d_s2 0 pulse(0 {vdd} 3.52u 1n 1n 999n 4u)
 bd d_sum 0 v = v(d_s) + v(d_s2)
 rd d_sum d 1k
 cd d 0 10f
@@ -101,8 +66,8 @@ xloadp p1 p1b p1e p2 p2b p2p p2pb p2n p2nb rst rstb vcm vgnd vrefp vrefn vdda 0 
 xloadn p1 p1b p1e p2 p2b p2p p2pb p2n p2nb rst rstb vcm vgnd vrefn vrefp vdda 0 side_load
 xopamp1 cmr cmrb rst rstb vcm vdda 0 opamp_load
 xopamp2 cmr cmrb rst rstb vcm vdda 0 opamp_load
-xchop ch vgnd 0 chopper_load
-xchopb chb vgnd 0 chopper_load
+xchop vgnd ch vgnd 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ op-amp 1's choppers, eight w=2 gates at the sums
+xchopb vgnd chb vgnd 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 vy2p y2p_s 0 {v_cm + 0.01}
 ry2p y2p_s y2p 1k
 vy2n y2n_s 0 {v_cm}
@@ -131,7 +96,7 @@ cwcmrb cmrb 0 20f
 
 * step and tolerance as phases_timing
 .options reltol=1e-4 klu
-.tran 1n 7.6u 0 0.25n
+.tran 1n 7.1u 0 0.25n
 .control
 set num_threads=1
 set wr_singlescale
