@@ -1,11 +1,5 @@
 * fully differential two-stage miller op-amp, chopped inside, switched-capacitor cmfb
 .subckt otafd inp inn outp outn vcm ib ch chb cmr cmrb rst rstb en vdda vssa
-xcore inp inn outp outn vcm sense sense ib ch chb cmr cmrb rst rstb en vdda vssa otafd_core
-.ends otafd
-
-* the cmfb sense node and the error pair's gate are pins apart, so that a bench can open the
-* common-mode loop there; otafd joins them
-.subckt otafd_core inp inn outp outn vcm sense cmin ib ch chb cmr cmrb rst rstb en vdda vssa
 
 * enable: en powers the op-amp, rstb then releases the output stages
 xmeninvp enb en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,16 +50,16 @@ xm2b db gb tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58
 xm2c db gb tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2d db gb tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* first-stage loads, 4 units of the cmfb diode a side; short against ota's mirror, since their
-* gates load the cmfb node and chopping takes their flicker to fs/2
-xm3a da cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3b da cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3c da cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3d da cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4a db cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4b db cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4c db cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4d db cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* first-stage loads, 4 units of the cmfb diode a side; small against ota's mirror, since their
+* gates set the cmfb loop's second pole, and chopping takes their flicker to fs/2
+xm3a da cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3b da cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3c da cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3d da cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4a db cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4b db cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4c db cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4d db cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output chopper between the loads and the second-stage gates, so the miller capacitors stay
 * on their own side; each switch is in series with a current source
@@ -104,12 +98,12 @@ xrsen sense rst vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 
 xrsep sense rstb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * error pair, nmos for headroom at 0.9 V; long, since its gm sets the common-mode loop's crossover
-xme1 ed1 cmin cmtail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xme1 ed1 sense cmtail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xme2 ed2 vcm cmtail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xme3 ed1 ed1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom at 1.62 V
 xme4 ed2 ed2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xme5 cmfb ed2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the vcm side, so a high common mode lowers the loads
-xme6 cmfb cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one load unit
+xme6 cmfb cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one load unit
 
 * class-ab stacks per side, replicas at 1/5 of the output devices
 xmnrepp xnp xnp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -171,4 +165,4 @@ cwire11 tail vssa 5f
 cwire12 sense vssa 3f
 cwire13 cmfb vssa 5f
 cwire14 ed2 vssa 2f
-.ends otafd_core
+.ends otafd

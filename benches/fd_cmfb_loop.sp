@@ -1,0 +1,144 @@
+integrator 1 common-mode loop gain, frozen in p1 and in p2 with the cmfb holding
+.include ../cells/integ1fd.spice
+.include ../cells/integ2fd.spice
+.include ../cells/otafd.spice
+.include ../cells/bias.spice
+
+* frozen phase and outp level (outn mirrored about vcm), changed from .control
+.param in_p1=0 outp_mv=900
+
+* supply and frozen phases; the p2 sides select vrefp on p and vrefn on n
+vdda vdda 0 {vdd}
+vhi hi 0 {vdd}
+vlo lo 0 0
+ven en 0 {vdd}
+vph1 ph1 0 {vdd*in_p1}
+vph1b ph1b 0 {vdd*(1-in_p1)}
+vph2 ph2 0 {vdd*(1-in_p1)}
+vph2b ph2b 0 {vdd*in_p1}
+
+* references of the voltage-injection copy, apart so that the copies do not couple
+vgnd_v vgnd_s_v 0 {v_gnd}
+rgnd_v vgnd_s_v vgnd_v 50
+vcm_v vcm_s_v 0 {v_cm}
+rcm_v vcm_s_v vcm_v 50
+vrefp_v vrefp_s_v 0 {v_refp}
+rrefp_v vrefp_s_v vrefp_v 50
+vrefn_v vrefn_s_v 0 {v_refn}
+rrefn_v vrefn_s_v vrefn_v 50
+vinp_v vinp_s_v 0 0.9
+rinp_v vinp_s_v vinp_v 1k
+vinn_v vinn_s_v 0 0.9
+rinn_v vinn_s_v vinn_v 1k
+iibias_v 0 ibias_v {i_bias}
+xbias_v ibias_v en ib1_v ib2_v vdda 0 bias
+
+* references of the current-injection copy
+vgnd_i vgnd_s_i 0 {v_gnd}
+rgnd_i vgnd_s_i vgnd_i 50
+vcm_i vcm_s_i 0 {v_cm}
+rcm_i vcm_s_i vcm_i 50
+vrefp_i vrefp_s_i 0 {v_refp}
+rrefp_i vrefp_s_i vrefp_i 50
+vrefn_i vrefn_s_i 0 {v_refn}
+rrefn_i vrefn_s_i vrefn_i 50
+vinp_i vinp_s_i 0 0.9
+rinp_i vinp_s_i vinp_i 1k
+vinn_i vinn_s_i 0 0.9
+rinn_i vinn_s_i vinn_i 1k
+iibias_i 0 ibias_i {i_bias}
+xbias_i ibias_i en ib1_i ib2_i vdda 0 bias
+
+* the common-mode loop broken at the output chopper, between each first-stage output and its
+* second-stage gate, with equal injections on both sides so that the differential loop stays
+* quiet. The cmfb holds (cmr low): its sense node has no dc path, so two 1 Gohm resistors to the
+* outs stand for the charge that the refresh sets, and give the capacitors' (outp + outn)/2. A
+* dc-only path from each out to its sum sets the differential level. Integrator 2 loads both
+* outs, sampling them in p1.
+xdut_v vinp_v vinn_v vrefp_v vrefn_v vgnd_v vcm_v sump_v sumn_v sump_v sumn_v outp_v outn_v ib1_v ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b lo hi hi lo lo hi lo hi en vdda 0 integ1fd
+vin_v xdut_v.xota.gatenn xdut_v.xota.da dc 0 ac 0.5
+vip_v xdut_v.xota.gatenp xdut_v.xota.db dc 0 ac 0.5
+iin_v 0 xdut_v.xota.gatenn dc 0 ac 0
+iip_v 0 xdut_v.xota.gatenp dc 0 ac 0
+rsep_v outp_v xdut_v.xota.sense 1g
+rsen_v outn_v xdut_v.xota.sense 1g
+lfbp_v outp_v fbp_v 1000
+vfbp_v fbp_v sump_v {outp_mv/1000 - v_gnd}
+lfbn_v outn_v fbn_v 1000
+vfbn_v fbn_v sumn_v {2*v_cm - outp_mv/1000 - v_gnd}
+xload_v outp_v outn_v vcm_v vrefp_v vrefn_v vgnd_v sum2p_v sum2n_v sum2p_v sum2n_v out2p_v out2n_v ib2_v ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b lo hi lo hi lo hi en vdda 0 integ2fd
+lfb2p_v out2p_v fb2p_v 1000
+vfb2p_v fb2p_v sum2p_v {v_cm - v_gnd}
+lfb2n_v out2n_v fb2n_v 1000
+vfb2n_v fb2n_v sum2n_v {v_cm - v_gnd}
+rse2p_v out2p_v xload_v.xota.sense 1g
+rse2n_v out2n_v xload_v.xota.sense 1g
+
+xdut_i vinp_i vinn_i vrefp_i vrefn_i vgnd_i vcm_i sump_i sumn_i sump_i sumn_i outp_i outn_i ib1_i ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b lo hi hi lo lo hi lo hi en vdda 0 integ1fd
+vin_i xdut_i.xota.gatenn xdut_i.xota.da dc 0 ac 0
+vip_i xdut_i.xota.gatenp xdut_i.xota.db dc 0 ac 0
+iin_i 0 xdut_i.xota.gatenn dc 0 ac 0.5
+iip_i 0 xdut_i.xota.gatenp dc 0 ac 0.5
+rsep_i outp_i xdut_i.xota.sense 1g
+rsen_i outn_i xdut_i.xota.sense 1g
+lfbp_i outp_i fbp_i 1000
+vfbp_i fbp_i sump_i {outp_mv/1000 - v_gnd}
+lfbn_i outn_i fbn_i 1000
+vfbn_i fbn_i sumn_i {2*v_cm - outp_mv/1000 - v_gnd}
+xload_i outp_i outn_i vcm_i vrefp_i vrefn_i vgnd_i sum2p_i sum2n_i sum2p_i sum2n_i out2p_i out2n_i ib2_i ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b lo hi lo hi lo hi en vdda 0 integ2fd
+lfb2p_i out2p_i fb2p_i 1000
+vfb2p_i fb2p_i sum2p_i {v_cm - v_gnd}
+lfb2n_i out2n_i fb2n_i 1000
+vfb2n_i fb2n_i sum2n_i {v_cm - v_gnd}
+rse2p_i out2p_i xload_i.xota.sense 1g
+rse2n_i out2n_i xload_i.xota.sense 1g
+
+.control
+set num_threads=1
+set pm_deg = 1000
+
+foreach phase 1 2
+  if $phase = 1
+    alterparam in_p1 = 1
+  else
+    alterparam in_p1 = 0
+  end
+
+  foreach level 500 900 1300
+    alterparam outp_mv = $level
+    reset
+    op
+    let outd = v(outp_v) - v(outn_v)
+    let outc = (v(outp_v) + v(outn_v))/2
+    echo "outd_v_p{$phase}_outp{$level}mv = $&outd"
+    echo "outc_v_p{$phase}_outp{$level}mv = $&outc"
+    let outd_set = 2*($level/1000 - v(vcm_s_v))
+    if abs(outd - outd_set) > 0.02
+      echo "error: the differential out is $&outd V in p$phase, more than 20 mV from $&outd_set V"
+      set pm_deg = 0
+    end
+    if abs(outc - v(vcm_s_v)) > 0.02
+      echo "error: the out common mode is $&outc V in p$phase, more than 20 mV from vcm"
+      set pm_deg = 0
+    end
+
+    ac dec 40 10k 1g
+    let tv = -(v(xdut_v.xota.da) + v(xdut_v.xota.db))/(v(xdut_v.xota.gatenn) + v(xdut_v.xota.gatenp))
+    let iy = i(vin_i) + i(vip_i)
+    let ti = iy/(1 - iy)
+    let loop = (tv*ti - 1)/(tv + ti + 2)
+    let loop_db = db(loop)
+    let loop_deg = 180/pi*cph(loop)
+    meas ac ugf_p{$phase}_outp{$level}mv when loop_db=0 fall=last
+    meas ac phase_p{$phase}_outp{$level}mv find loop_deg at=ugf_p{$phase}_outp{$level}mv
+    let pm = 180 + phase_p{$phase}_outp{$level}mv
+    echo "pm_deg_p{$phase}_outp{$level}mv = $&pm"
+    if pm < $pm_deg
+      set pm_deg = $&pm
+    end
+  end
+end
+
+echo "pm_deg = $pm_deg"
+.endc
+.end
