@@ -1,11 +1,11 @@
-integrator 1 common-mode loop gain, frozen in p1 and in p2 with the cmfb holding
+integrator 1 common-mode loop gain, frozen in p1, in p2 and in the cmfb refresh
 .include ../cells/integ1fd.spice
 .include ../cells/integ2fd.spice
 .include ../cells/otafd.spice
 .include ../cells/bias.spice
 
-* frozen phase and outp level (outn mirrored about vcm), changed from .control
-.param in_p1=0 outp_mv=900
+* frozen phase (p1, p2, or the refresh in the gap before p1) and outp level (outn mirrored about vcm), changed from .control
+.param in_p1=0 in_gap=0 outp_mv=900
 
 * supply and frozen phases; the p2 sides select vrefp on p and vrefn on n
 vdda vdda 0 {vdd}
@@ -14,8 +14,10 @@ vlo lo 0 0
 ven en 0 {vdd}
 vph1 ph1 0 {vdd*in_p1}
 vph1b ph1b 0 {vdd*(1-in_p1)}
-vph2 ph2 0 {vdd*(1-in_p1)}
-vph2b ph2b 0 {vdd*in_p1}
+vph2 ph2 0 {vdd*(1-in_p1)*(1-in_gap)}
+vph2b ph2b 0 {vdd*(in_p1 + in_gap - in_p1*in_gap)}
+vcmr cmr 0 {vdd*in_gap}
+vcmrb cmrb 0 {vdd*(1-in_gap)}
 
 * references of the voltage-injection copy, apart so that the copies do not couple
 vgnd_v vgnd_s_v 0 {v_gnd}
@@ -51,11 +53,12 @@ xbias_i ibias_i en ib1_i ib2_i vdda 0 bias
 
 * the common-mode loop broken at the output chopper, between each first-stage output and its
 * second-stage gate, with equal injections on both sides so that the differential loop stays
-* quiet. The cmfb holds (cmr low): its sense node has no dc path, so two 1 Gohm resistors to the
-* outs stand for the charge that the refresh sets, and give the capacitors' (outp + outn)/2. A
+* quiet. In p1 and p2 the cmfb holds (cmr low) and its sense node has no dc path, so two 1 Gohm
+* resistors to the outs stand for the charge that the refresh sets, and give the capacitors'
+* (outp + outn)/2; in the gap before p1 the refresh lays cr across cs (cmr high). A
 * dc-only path from each out to its sum sets the differential level. Integrator 2 loads both
 * outs, sampling them in p1.
-xdut_v vinp_v vinn_v vrefp_v vrefn_v vgnd_v vcm_v sump_v sumn_v sump_v sumn_v outp_v outn_v ib1_v ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b lo hi hi lo lo hi lo hi en vdda 0 integ1fd
+xdut_v vinp_v vinn_v vrefp_v vrefn_v vgnd_v vcm_v sump_v sumn_v sump_v sumn_v outp_v outn_v ib1_v ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b lo hi hi lo cmr cmrb lo hi en vdda 0 integ1fd
 vin_v xdut_v.xota.gatenn xdut_v.xota.da dc 0 ac 0.5
 vip_v xdut_v.xota.gatenp xdut_v.xota.db dc 0 ac 0.5
 iin_v 0 xdut_v.xota.gatenn dc 0 ac 0
@@ -66,7 +69,7 @@ lfbp_v outp_v fbp_v 1000
 vfbp_v fbp_v sump_v {outp_mv/1000 - v_gnd}
 lfbn_v outn_v fbn_v 1000
 vfbn_v fbn_v sumn_v {2*v_cm - outp_mv/1000 - v_gnd}
-xload_v outp_v outn_v vcm_v vrefp_v vrefn_v vgnd_v sum2p_v sum2n_v sum2p_v sum2n_v out2p_v out2n_v ib2_v ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b lo hi lo hi lo hi en vdda 0 integ2fd
+xload_v outp_v outn_v vcm_v vrefp_v vrefn_v vgnd_v sum2p_v sum2n_v sum2p_v sum2n_v out2p_v out2n_v ib2_v ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b lo hi cmr cmrb lo hi en vdda 0 integ2fd
 lfb2p_v out2p_v fb2p_v 1000
 vfb2p_v fb2p_v sum2p_v {v_cm - v_gnd}
 lfb2n_v out2n_v fb2n_v 1000
@@ -74,7 +77,7 @@ vfb2n_v fb2n_v sum2n_v {v_cm - v_gnd}
 rse2p_v out2p_v xload_v.xota.sense 1g
 rse2n_v out2n_v xload_v.xota.sense 1g
 
-xdut_i vinp_i vinn_i vrefp_i vrefn_i vgnd_i vcm_i sump_i sumn_i sump_i sumn_i outp_i outn_i ib1_i ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b lo hi hi lo lo hi lo hi en vdda 0 integ1fd
+xdut_i vinp_i vinn_i vrefp_i vrefn_i vgnd_i vcm_i sump_i sumn_i sump_i sumn_i outp_i outn_i ib1_i ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b lo hi hi lo cmr cmrb lo hi en vdda 0 integ1fd
 vin_i xdut_i.xota.gatenn xdut_i.xota.da dc 0 ac 0
 vip_i xdut_i.xota.gatenp xdut_i.xota.db dc 0 ac 0
 iin_i 0 xdut_i.xota.gatenn dc 0 ac 0.5
@@ -85,7 +88,7 @@ lfbp_i outp_i fbp_i 1000
 vfbp_i fbp_i sump_i {outp_mv/1000 - v_gnd}
 lfbn_i outn_i fbn_i 1000
 vfbn_i fbn_i sumn_i {2*v_cm - outp_mv/1000 - v_gnd}
-xload_i outp_i outn_i vcm_i vrefp_i vrefn_i vgnd_i sum2p_i sum2n_i sum2p_i sum2n_i out2p_i out2n_i ib2_i ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b lo hi lo hi lo hi en vdda 0 integ2fd
+xload_i outp_i outn_i vcm_i vrefp_i vrefn_i vgnd_i sum2p_i sum2n_i sum2p_i sum2n_i out2p_i out2n_i ib2_i ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b lo hi cmr cmrb lo hi en vdda 0 integ2fd
 lfb2p_i out2p_i fb2p_i 1000
 vfb2p_i fb2p_i sum2p_i {v_cm - v_gnd}
 lfb2n_i out2n_i fb2n_i 1000
@@ -137,6 +140,33 @@ foreach phase 1 2
       set pm_deg = $&pm
     end
   end
+end
+
+* refresh in the gap before p1, every phase switch open, at mid level
+alterparam in_p1 = 0
+alterparam in_gap = 1
+alterparam outp_mv = 900
+reset
+op
+let outc = (v(outp_v) + v(outn_v))/2
+echo "outc_v_refresh = $&outc"
+if abs(outc - v(vcm_s_v)) > 0.02
+  echo "error: the out common mode is $&outc V in the refresh, more than 20 mV from vcm"
+  set pm_deg = 0
+end
+ac dec 40 10k 1g
+let tv = -(v(xdut_v.xota.da) + v(xdut_v.xota.db))/(v(xdut_v.xota.gatenn) + v(xdut_v.xota.gatenp))
+let iy = i(vin_i) + i(vip_i)
+let ti = iy/(1 - iy)
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac ugf_refresh when loop_db=0 fall=last
+meas ac phase_refresh find loop_deg at=ugf_refresh
+let pm = 180 + phase_refresh
+echo "pm_deg_refresh = $&pm"
+if pm < $pm_deg
+  set pm_deg = $&pm
 end
 
 echo "pm_deg = $pm_deg"

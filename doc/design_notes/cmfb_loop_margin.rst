@@ -31,5 +31,5 @@ CMFB error-pair headroom
 
 The error pair's loads were first normal-Vt PMOS diodes at W = L = 2 um. An operating point of
 the op-amp alone at tt put them at a source-gate voltage of 1.25 V for 2.5 uA, leaving the
-error pair's drains at 0.55 V with 1.8 V supply and nothing at 1.62 V. They are now lvt at
+error pair's drains at 0.55 V with a 1.8 V supply, and less at 1.62 V (not simulated). They are now lvt at
 W = 4 um, L = 2 um, and the drains sit at 1.13 V at tt.
