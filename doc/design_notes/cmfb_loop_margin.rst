@@ -19,8 +19,9 @@ Fix
 The load units and the diode are W = 1 um, L = 2 um, a quarter of the gate area at the same
 current ratio. The chopper takes the loads' flicker noise of op-amp 1 to fs/2, and that of
 op-amp 2 is shaped by integrator 1, so the shorter loads cost no in-band noise. The common-mode
-margin is now 77.3 degrees at tt (4.8 MHz), and 79.9, 78.4 and 74.5 degrees at ss_cold, ss_hot
-and ff_hot.
+margin became 77.3 degrees at tt (4.8 MHz), and 79.9, 78.4 and 74.5 degrees at ss_cold, ss_hot
+and ff_hot. The later change of the error pair's tail (see the note on CMFB wake) raised them
+a little more.
 
 Both tt figures come from fd_cmfb_loop on the schematic, the first from a copy of its deck
 with the old load sizes, the others from `signoff sim signoff/abbdsm_fd.toml fd_cmfb_loop` at
