@@ -98,6 +98,7 @@ rse2n_i out2n_i xload_i.xota.sense 1g
 set num_threads=1
 set pm_deg = 1000
 set ota1_ua = -1
+set cm_mv = -1
 
 foreach phase 1 2
   if $phase = 1
@@ -119,6 +120,10 @@ foreach phase 1 2
     if abs(outd - outd_set) > 0.02
       echo "error: the differential out is $&outd V in p$phase, more than 20 mV from $&outd_set V"
       set pm_deg = 0
+    end
+    let cm_error = 1000*abs(outc - v(vcm_s_v))
+    if cm_error > $cm_mv
+      set cm_mv = $&cm_error
     end
     if abs(outc - v(vcm_s_v)) > 0.02
       echo "error: the out common mode is $&outc V in p$phase, more than 20 mV from vcm"
@@ -164,6 +169,7 @@ let pm = 180 + phase_crossed
 echo "pm_crossed_deg = $&pm"
 
 echo "ota1_current_ua = $ota1_ua"
+echo "cm_error_mv = $cm_mv"
 echo "pm_deg = $pm_deg"
 .endc
 .end

@@ -86,6 +86,7 @@ xload_i outp_i outn_i ph1 hi d_i db_i vdda 0 cmp
 set num_threads=1
 set pm_deg = 1000
 set ota2_ua = -1
+set cm_mv = -1
 
 foreach phase 1 2
   if $phase = 1
@@ -107,6 +108,10 @@ foreach phase 1 2
     if abs(outd - outd_set) > 0.02
       echo "error: the differential out is $&outd V in p$phase, more than 20 mV from $&outd_set V"
       set pm_deg = 0
+    end
+    let cm_error = 1000*abs(outc - v(vcm_s_v))
+    if cm_error > $cm_mv
+      set cm_mv = $&cm_error
     end
     if abs(outc - v(vcm_s_v)) > 0.02
       echo "error: the out common mode is $&outc V in p$phase, more than 20 mV from vcm"
@@ -134,6 +139,7 @@ foreach phase 1 2
 end
 
 echo "ota2_current_ua = $ota2_ua"
+echo "cm_error_mv = $cm_mv"
 echo "pm_deg = $pm_deg"
 .endc
 .end
