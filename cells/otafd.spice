@@ -32,8 +32,8 @@ xmbotn gatenn nbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.
 xmrefpp vbpp nbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos stack sink
 xmrefpn vbpn nbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* error pair tail on its own small diode: on nbias, whose long gates charge from one unit, the
-* cmfb woke last and op-amp 2's outputs fell to vssa when rst was released
+* error pair tail on its own small diode. Tied to nbias, whose long gates charge from one unit,
+* the cmfb of op-amp 2 was still off when rst fell, and both outputs ran down to vssa
 xmcb cmbias cmbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcmt1 cmtail cmbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units
 xmcmt2 cmtail cmbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,7 +45,7 @@ xcib inn ch gb vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 p
 xcxa inn chb ga vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcxb inp chb gb vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* input pair, as ota; straight, ga takes inp and drives side n
+* input pair, as ota, with ga on inp when straight and driving side n
 xm1a da ga tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm1b da ga tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm1c da ga tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -74,7 +74,7 @@ xcxc da chb gatenp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xcxd db chb gatenn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cmfb sense and refresh capacitors, 250 fF units; cr holds zero volts while cmr is low and is
-* laid across cs while cmr is high, so the charge on cs decays to zero every period
+* laid across cs while cmr is high, so the charge on cs is pulled towards zero every period
 xcsp outp sense sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcsn outn sense sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcrp crtp crbp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
