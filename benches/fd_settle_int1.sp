@@ -1,4 +1,4 @@
-fully differential integrator 1 settling of a full-scale step from y1d = +-0.8 V, chopped
+fully differential integrator 1 settling of a full-scale step from y1d = +0.8 V, chopped
 .include ../cells/integ1fd.spice
 .include ../cells/integ2fd.spice
 .include ../cells/otafd.spice
@@ -19,8 +19,8 @@ rrefn vrefn_s vrefn 50
 vhi hi 0 {vdd}
 
 * en rises at 0.7 us and the phases start at the second clk rise, at 2 us. Two periods take
-* y1d to +-0.8 V, then the third p2, from 4.5 us, is held for 5 us with the step of
-* -+0.5 V after the chopper has swapped in the gap before it.
+* y1d to +0.8 V, then the third p2, from 4.5 us, is held for 5 us with the step of -0.5 V
+* after the chopper has swapped in the gap before it.
 vclk clk_s 0 pwl(0 0 1u 0 1.005u {vdd} 1.5u {vdd} 1.505u 0 2u 0 2.005u {vdd} 2.5u {vdd} 2.505u 0
 + 3u 0 3.005u {vdd} 3.5u {vdd} 3.505u 0 4u 0 4.005u {vdd} 4.5u {vdd} 4.505u 0)
 rclk clk_s clk 50
@@ -29,6 +29,8 @@ ren en_s en 50
 
 * falling step: vid 0.6 V with d = 0 for two periods, then vid -1.0 V with d = 1. vid changes
 * in the second p2, while the inputs are open, and d in the third p1, before the dac is taken.
+* The rising step from y1d = -0.8 V is this one with the sides swapped, which the symmetric
+* circuit repeats exactly without mismatch, so it is not run.
 vinp_fall vinp_s_fall 0 pwl(0 1.2 3.7u 1.2 3.705u 0.4)
 rinp_fall vinp_s_fall vinp_fall 1k
 vinn_fall vinn_s_fall 0 pwl(0 0.6 3.7u 0.6 3.705u 1.4)
@@ -45,23 +47,6 @@ xdut_fall vinp_fall vinn_fall vrefp vrefn vgnd vcm sump_f sumn_f sump_f sumn_f y
 xload_fall y1p_fall y1n_fall vcm vrefp vrefn vgnd sum2p_f sum2n_f sum2p_f sum2n_f y2p_fall y2n_fall ib2_fall
 + p1_f p1b_f p1e_f p1eb_f p2_fall p2b_f p2p_f p2pb_f p2n_f p2nb_f cmr_f cmrb_f rst_f rstb_f en vdda 0 integ2fd
 
-* rising step: the same from y1d = -0.8 V
-vinp_rise vinp_s_rise 0 pwl(0 0.6 3.7u 0.6 3.705u 1.4)
-rinp_rise vinp_s_rise vinp_rise 1k
-vinn_rise vinn_s_rise 0 pwl(0 1.2 3.7u 1.2 3.705u 0.4)
-rinn_rise vinn_s_rise vinn_rise 1k
-vd_rise d_s_rise 0 pwl(0 {vdd} 4.2u {vdd} 4.205u 0)
-rd_rise d_s_rise d_rise 50
-iibias_rise 0 ibias_rise {i_bias}
-xbias_rise ibias_rise en ib1_rise ib2_rise vdda 0 bias
-xphases_rise clk en hi d_rise p1_r p1b_r p1e_r p1eb_r p2_rise p2b_r p2p_r p2pb_r p2n_r p2nb_r ch_r chb_r
-+ cmr_r cmrb_r rst_r rstb_r cmp_rstb_r vdda 0 phasesfd
-xdut_rise vinp_rise vinn_rise vrefp vrefn vgnd vcm sump_r sumn_r sump_r sumn_r y1p_rise y1n_rise ib1_rise
-+ p1_r p1b_r p1e_r p1eb_r p2_rise p2b_r p2p_r p2pb_r p2n_r p2nb_r ch_r chb_r cmr_r cmrb_r rst_r rstb_r en vdda 0
-+ integ1fd
-xload_rise y1p_rise y1n_rise vcm vrefp vrefn vgnd sum2p_r sum2n_r sum2p_r sum2n_r y2p_rise y2n_rise ib2_rise
-+ p1_r p1b_r p1e_r p1eb_r p2_rise p2b_r p2p_r p2pb_r p2n_r p2nb_r cmr_r cmrb_r rst_r rstb_r en vdda 0 integ2fd
-
 * the single-ended settling bench's settings
 .options klu reltol=1e-4
 .tran 1n 9.6u 0 5n
@@ -69,16 +54,11 @@ xload_rise y1p_rise y1n_rise vcm vrefp vrefn vgnd sum2p_r sum2n_r sum2p_r sum2n_
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(p2_rise) v(y1p_rise) v(y1n_rise) v(y2p_rise) v(y2n_rise) v(ch_r) v(p2_fall) v(y1p_fall) v(y1n_fall)
-+ v(y2p_fall) v(y2n_fall) v(ch_f)
+save v(p2_fall) v(y1p_fall) v(y1n_fall) v(y2p_fall) v(y2n_fall) v(ch_f)
 run
-let y1d_rise = v(y1p_rise) - v(y1n_rise)
-let y1c_rise = (v(y1p_rise) + v(y1n_rise)) / 2
-let y2d_rise = v(y2p_rise) - v(y2n_rise)
 let y1d_fall = v(y1p_fall) - v(y1n_fall)
 let y1c_fall = (v(y1p_fall) + v(y1n_fall)) / 2
 let y2d_fall = v(y2p_fall) - v(y2n_fall)
-wrdata fd_settle_int1.txt v(p2_rise) y1d_rise y1c_rise y2d_rise v(ch_r) v(p2_fall) y1d_fall y1c_fall y2d_fall
-+ v(ch_f)
+wrdata fd_settle_int1.txt v(p2_fall) y1d_fall y1c_fall y2d_fall v(ch_f)
 .endc
 .end

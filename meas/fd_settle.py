@@ -6,11 +6,7 @@ from meas.table import MeasureError, crossings, read_columns, value_at
 
 START_LEVEL = 0.7
 BEFORE = 5e-9
-SIDES = ("rise", "fall")
-
-
-def columns_of(side):
-    return [f"v(p2_{side})", f"y1d_{side}", f"y1c_{side}", f"y2d_{side}", f"v(ch_{side[0]})"]
+COLUMNS = ["v(p2_fall)", "y1d_fall", "y1c_fall", "y2d_fall", "v(ch_f)"]
 
 
 def measured_step(time, phase, output, common, chopper, vdd, rising):
@@ -38,24 +34,19 @@ def measured_step(time, phase, output, common, chopper, vdd, rising):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="differential settling of integrator 1 from fd_settle_int1")
-    parser.add_argument("table", help="wrdata file with " + ", ".join(columns_of("rise") + columns_of("fall")))
+    parser.add_argument("table", help="wrdata file with " + ", ".join(COLUMNS))
     parser.add_argument("--vdd", type=float, required=True)
     options = parser.parse_args(argv)
     try:
-        time, values = read_columns(options.table, columns_of("rise") + columns_of("fall"))
-        results = {}
-        for number, side in enumerate(SIDES):
-            phase, output, common, _, chopper = values[5 * number:5 * number + 5]
-            results[side] = measured_step(time, phase, output, common, chopper, options.vdd, side == "rise")
+        time, (phase, output, common, _, chopper) = read_columns(options.table, COLUMNS)
+        settle, step, initial, drift = measured_step(time, phase, output, common, chopper, options.vdd, rising=False)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for side, (settle, step, initial, drift) in results.items():
-        print(f"y1d_start_{side}_v = {initial:.4f}")
-        print(f"step_{side}_v = {step:.5f}")
-        print(f"y1c_drift_{side}_mv = {drift * 1e3:.2f}")
-        print(f"t_settle_{side}_ns = {settle * 1e9:.2f}")
-    print(f"t_settle_ns = {max(result[0] for result in results.values()) * 1e9:.2f}")
+    print(f"y1d_start_v = {initial:.4f}")
+    print(f"step_v = {step:.5f}")
+    print(f"y1c_swing_mv = {drift * 1e3:.2f}")
+    print(f"t_settle_ns = {settle * 1e9:.2f}")
     return 0
 
 

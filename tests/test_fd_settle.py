@@ -30,46 +30,42 @@ def differential(time, start, step, tau):
     return exponential(time, P2_EDGES[-1], level, level + step, tau)
 
 
-def rows(tau_rise=40e-9, tau_fall=60e-9, swap=True, step=0.5):
+def rows(tau=60e-9, swap=True, step=-0.5):
     for index in range(int(9.6e-6 / 2e-9)):
         time = index * 2e-9
-        rise = differential(time, 0, step, tau_rise)
-        fall = differential(time, 0, -step, tau_fall)
-        yield [time, phase(time), rise, 0.9, 0.0, chopper(time, swap), phase(time), fall, 0.9, 0.0,
-               chopper(time, swap)]
+        yield [time, phase(time), differential(time, 0, step, tau), 0.9, 0.0, chopper(time, swap)]
 
 
 class Settling(ScratchFile):
     name = "fd_settle_int1.txt"
 
     def run_main(self, table):
-        write_table(self.path, fd_settle.columns_of("rise") + fd_settle.columns_of("fall"), table)
+        write_table(self.path, fd_settle.COLUMNS, table)
         printed = io.StringIO()
         with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(io.StringIO()):
             status = fd_settle.main([self.path, "--vdd", str(VDD)])
         return status, dict((name, float(value)) for name, value in
                             (line.split(" = ") for line in printed.getvalue().splitlines()))
 
-    def test_known_answer_and_worse_side_in_both_orders(self):
+    def test_known_answer(self):
         status, figures = self.run_main(rows())
         self.assertEqual(status, 0)
-        self.assertAlmostEqual(figures["y1d_start_rise_v"], -0.8, places=3)
-        self.assertAlmostEqual(figures["y1d_start_fall_v"], 0.8, places=3)
-        self.assertAlmostEqual(figures["t_settle_rise_ns"], 40 * math.log(1000), delta=2.5)
+        self.assertAlmostEqual(figures["y1d_start_v"], 0.8, places=3)
+        self.assertAlmostEqual(figures["step_v"], -0.5, places=3)
         self.assertAlmostEqual(figures["t_settle_ns"], 60 * math.log(1000), delta=2.5)
-        _, swapped = self.run_main(rows(tau_rise=60e-9, tau_fall=40e-9))
-        self.assertAlmostEqual(swapped["t_settle_ns"], 60 * math.log(1000), delta=2.5)
+        _, faster = self.run_main(rows(tau=30e-9))
+        self.assertAlmostEqual(faster["t_settle_ns"], 30 * math.log(1000), delta=2.5)
 
     def test_no_chopper_swap_fails(self):
         status, _ = self.run_main(rows(swap=False))
         self.assertEqual(status, 1)
 
     def test_step_from_the_wrong_level_fails(self):
-        status, _ = self.run_main(rows(step=-0.5))
+        status, _ = self.run_main(rows(step=0.5))
         self.assertEqual(status, 1)
 
     def test_missing_column_fails(self):
-        write_table(self.path, fd_settle.columns_of("rise"), ([row[0]] + row[1:6] for row in rows()))
+        write_table(self.path, fd_settle.COLUMNS[:-1], (row[:-1] for row in rows()))
         with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
             self.assertEqual(fd_settle.main([self.path, "--vdd", str(VDD)]), 1)
 
