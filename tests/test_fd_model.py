@@ -118,6 +118,19 @@ class Model(unittest.TestCase):
         self.assertEqual(bits[0], 0)
         self.assertAlmostEqual(bitstream.weighted_mean(bits, 17, 64), 0.65, delta=0.01)
 
+    def chopped_errors(self, name, chop):
+        stream.bits(self.image, self.folder.name, name, 16, {"offset1": 1e-3}, noise=True, vid_dc=0.0, chop=chop)
+        with open(os.path.join(self.folder.name, f"{name}.noise")) as handle:
+            return [float(line.split()[1]) for line in handle if line.strip()]
+
+    def test_chopper_sign_sequence(self):
+        chopped = self.chopped_errors("sequence", 1)
+        self.assertGreaterEqual(len(chopped), 15)
+        for first, second in zip(chopped, chopped[1:]):
+            self.assertAlmostEqual(first, -second)
+            self.assertAlmostEqual(abs(first), 1e-3)
+        self.assertEqual(set(self.chopped_errors("straight", 0)), {1e-3})
+
     def test_chopper_removes_an_offset(self):
         count = 1 << 15
         clean = self.mean("clean", count, {"offset1": 0.0}, vid_dc=0.1, chop=0)
