@@ -4,8 +4,7 @@ import os
 from meas.table import MeasureError, read_columns
 from model import blocks, budget
 
-# each fully differential integrator, the side subcircuit that it places twice, and the driven
-# side of each sampling capacitor inside it
+# the driven side of each sampling capacitor in each integrator's side subcircuit
 INTEGRATORS = {
     "integ1fd": {"inputs": ("drive",), "number": "1"},
     "integ2fd": {"inputs": ("sample", "dac"), "number": "2"},
