@@ -42,9 +42,9 @@ def main():
 
         # the model with this corner's block parameters and no noise, through the same wake; only
         # the decks of the noiseless model run
-        before = children_cpu()
+        cpu_transistor = children_cpu()
         params, _ = corner.parameters(noise=False)
-        cpu_decks = children_cpu() - before
+        cpu_decks = children_cpu() - cpu_transistor
         image = fd_stream.compiled(root, folder)
         modelled = bitstream.weighted_mean(
             stream.bits(image, folder, "model", FIRST_BIT - 1 + BIT_COUNT, params, vid_dc=level, chop=1),
@@ -62,6 +62,7 @@ def main():
         print(f"note: {note}")
     for name in ("offset1", "settle1", "settle2", "t_decide_ns"):
         print(f"param_{name} = {params[name]:.6g}")
+    print(f"cpu_transistor_s = {cpu_transistor:.1f}")
     print(f"cpu_decks_s = {cpu_decks:.1f}")
     print(f"err_function = {abs(transistor - density(level)):.6f}")
     print(f"err_agree = {abs(transistor - modelled):.6f}")
