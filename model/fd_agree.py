@@ -35,7 +35,8 @@ def main():
         text = decks.prepared(os.path.join(root, "benches", "fd_mod.sp"), corner.header, corner.netlist, root,
                               {"v_id": level})
         transistor_folder = os.path.join(folder, "fd_mod")
-        decks.run(with_top(text, corner.netlist, root), transistor_folder, "fd_mod", timeout=MOD_TIMEOUT)
+        supply = decks.run(with_top(text, corner.netlist, root), transistor_folder, "fd_mod", ["ivdda_ua"],
+                           timeout=MOD_TIMEOUT)["ivdda_ua"]
         bits, _ = bitstream.read_bits(os.path.join(transistor_folder, "fd_mod_bits.txt"), corner.vdd,
                                       level="v(vid_s)")
         transistor = bitstream.weighted_mean(bits, FIRST_BIT, BIT_COUNT)
@@ -62,6 +63,7 @@ def main():
         print(f"note: {note}")
     for name in ("offset1", "settle1", "settle2", "t_decide_ns"):
         print(f"param_{name} = {params[name]:.6g}")
+    print(f"ivdda_ua = {supply:.2f}")
     print(f"cpu_transistor_s = {cpu_transistor:.1f}")
     print(f"cpu_decks_s = {cpu_decks:.1f}")
     print(f"err_function = {abs(transistor - density(level)):.6f}")
