@@ -23,7 +23,7 @@ xmtopb topb ib vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.5
 xmrefnp vbnp ib vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ nmos stack, 1 unit a side
 xmrefnn vbnn ib vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmrefnb nbias ib vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink bias, 1 unit
-xmrefcm cmbias ib vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ error pair bias, 1 unit
+xmrefcm cmbias ib vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ error pair bias, 2 units drawn as a tail device
 
 * sinks
 xmnb nbias nbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -32,11 +32,27 @@ xmbotb botb nbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32
 xmrefpp vbpp nbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos stack sink
 xmrefpn vbpn nbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* error pair tail on its own small diode. Tied to nbias, whose long gates charge from one unit,
-* the cmfb of op-amp 2 was still off when rst fell, and both outputs ran down to vssa
-xmcb cmbias cmbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcmt1 cmtail cmbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units
-xmcmt2 cmtail cmbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nbias boost while rst: nbias charges many long gates from one unit, so a source of about
+* 4 units helps it until the detector sees it close to its level
+xmdetp det ib vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so det falls just below the level
+xmdetn det nbias detn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, as the sinks
+xmdets detn rst vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbst nbst ib vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsbst1 nbst det nbsw vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbst2 nbsw rst nbias vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* the sinks' drains step up when rst falls and kick nbias up by about 40 mV, which decays
+* slowly and shifts the output common mode at the first sample. hold falls at the same time
+* and takes that charge back
+xcnk nbias hold sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ 125 fF unit
+
+* error pair tail on its own diode. Tied to nbias, whose long gates charge from one unit, the
+* cmfb of op-amp 2 was still off when rst fell, and both outputs ran down to vssa. Long, since
+* cmtail sits about 0.3 V below the diode and any ratio error becomes output common mode
+xmcb1 cmbias cmbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcb2 cmbias cmbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcmt1 cmtail cmbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 units
+xmcmt2 cmtail cmbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input chopper, normal vt at the summing nodes' 0.4 to 0.6 V; wide, since its resistance
 * and the pair's gate capacitance make a pole inside the loop
@@ -118,7 +134,8 @@ xme1 ed1 sense cmtail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 p
 xme2 ed2 vcm cmtail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xme3 ed1 ed1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom at 1.62 V
 xme4 ed2 ed2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xme5 cmfb ed2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the vcm side, so a high common mode lowers the loads
+xme5 me5d ed2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the vcm side, so a high common mode lowers the loads
+xmc5 cmfb ib me5d me5d sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds me5d near ed2 at every supply
 xme6 cmfb cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one load unit
 
 * class-ab stacks per side, replicas at 1/5 of the output devices
@@ -182,4 +199,6 @@ cwire11 tail vssa 5f
 cwire12 sense vssa 3f
 cwire13 cmfb vssa 5f
 cwire14 ed2 vssa 2f
+cwire15 det vssa 1f
+cwire16 me5d vssa 1f
 .ends otafd
