@@ -26,6 +26,8 @@ common mode alone. In the same transient op-amp 2's CMFB node is up 0.73 us afte
 10 ns, as the single-ended op-amps do (see the note on the output kick), and are back within
 15 mV of vcm 0.2 us later. The common-mode loop margin rose a little with the smaller tail
 (fd_cmfb_loop: 80.5, 83.9, 82.1 and 77.2 degrees at tt, ss_cold, ss_hot and ff_hot).
+The diode and tail are now two units each at W = 4 um, L = 8 um, from a reference drawn as a
+tail device (see the note on the output common mode at the first sample after reset).
 
 These figures are from the schematic. The transient is a scratch deck with the chopper and
 refresh clocks from bench sources; no project bench runs the wake of the differential
