@@ -170,6 +170,14 @@ xrzp czp outp vssa sky130_fd_pr__res_high_po w=0.35 l=3.5
 xccn gatenn czn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrzn czn outn vssa sky130_fd_pr__res_high_po w=0.35 l=3.5
 
+* class-ab gate bypass, 2 units a side. Without it the pmos gate follows the floating pair alone
+* above the loop's crossover, and the bias sources' and floating pairs' noise there reaches the
+* output unattenuated, to be folded by the end of p2
+xcbpa gatepp gatenp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcbpb gatepp gatenp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcbna gatepn gatenn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcbnb gatepn gatenn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
 * off state, as ota, with the cmfb diode held low
 xmoffb ib en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoffnb nbias enb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
