@@ -166,9 +166,9 @@ xmpn outn gatepn psn vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 
 
 * compensation, on the second-stage side of the output chopper
 xccp gatenp czp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrzp czp outp vssa sky130_fd_pr__res_high_po w=0.35 l=3.5
+xrzp czp outp vssa sky130_fd_pr__res_high_po w=0.7 l=3.5
 xccn gatenn czn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrzn czn outn vssa sky130_fd_pr__res_high_po w=0.35 l=3.5
+xrzn czn outn vssa sky130_fd_pr__res_high_po w=0.7 l=3.5
 
 * class-ab gate bypass, 2 units a side. Without it the pmos gate follows the floating pair alone
 * above the loop's crossover, and the bias sources' and floating pairs' noise there reaches the
