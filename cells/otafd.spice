@@ -165,9 +165,9 @@ xmheadn psn hold vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=
 xmpn outn gatepn psn vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * compensation, on the second-stage side of the output chopper
-xccp gatenp czp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccp gatenp czp sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xrzp czp outp vssa sky130_fd_pr__res_high_po w=0.7 l=3.5
-xccn gatenn czn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccn gatenn czn sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xrzn czn outn vssa sky130_fd_pr__res_high_po w=0.7 l=3.5
 
 * class-ab gate bypass, 2 units a side. Without it the pmos gate follows the floating pair alone
