@@ -556,6 +556,87 @@ p1e lead (7.0 ns at ff, 11.7 ns at ss), the first p1, p2 and DAC selects after e
 dip through reset, the bump on a waiting flag (153 mV at most, at ff) and the restart after
 en low pulses of 0.3 to 4 ns flat time at both corners.
 
+Review of the fully differential plan
+-------------------------------------
+
+The plan's section on the fully differential variant was read by one reviewer who had no part
+in it, with the specification and the whole plan, by hand analysis and numpy runs of the loop
+equations; no circuit was simulated in that review. The plan was fixed before the variant's
+circuits were written, and none of the variant's own rows was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The summing nodes have no DC path, and each p2 brings Cs1 (vin_cm - 0.9 V) of
+       common-mode charge, so they settle at vgnd + 0.9 V - vin_cm about 15 periods after
+       reset. A single-ended use (vinn at 0.9 V, vinp from 0.4 to 1.4 V) puts them at 0.25 to
+       0.75 V, where op-amp 1's tail keeps 0.10 V at ss_cold and the normal-Vt summing-node and
+       chopper switches about 0.04 V of overdrive.
+     - serious
+     - The input common mode is 0.9 V +- 0.1 V, so the summing nodes stay within 0.4 to 0.6 V.
+       A wider range would need the top-plate level to track the input, a later mode.
+     - fd_headroom at vin_cm = 0.8 and 1.0 V (rows fd_tail_headroom, fd_switch_overdrive)
+   * - F2
+     - A chopper at the op-amp outputs puts its switches in series with Ci inside both loops (a
+       pole near 13 MHz at ss_cold, 20 to 25 deg of lag), and each swap moves the
+       Miller-compensated outputs by y1d, about 130 ns of slewing on top of the settling. A
+       settling bench that starts from reset has y1d = 0 and cannot see it.
+     - serious
+     - Op-amp 1 is chopped inside: the input chopper at the pair's gates, the output chopper
+       between the first stage's outputs and the second stages' inputs, the Miller capacitors
+       on the second-stage side.
+     - fd_settle_int1 from y1d = +-0.8 V with a swap before the measured p2; fd_pm_int1
+   * - F3
+     - The ideal loop's quantisation noise doubles in volts with the 2 V differential full
+       scale (8.6 to 9.4 uV), and kT/C at ff_hot is 9.4 uV. The total is about 14.5 uV, 90.8
+       dB, near 89.7 dB with the seed spread, so a 90 dB row fails on the worst of three seeds.
+     - serious
+     - Budget corrected. fd_sndr is at least 88 dB. The variant gains offset and low-frequency
+       noise, not SNDR.
+     - fd_sndr, worst of three seeds
+   * - F4
+     - The modulator bench's weighted mean cannot read the offset: its quantum is 481 uV of vid,
+       and offsets of 0 to 40 uV all read the same mean, so the row would pass whatever the
+       chopper does.
+     - serious
+     - A block bench reads integrator 1's drift with every input at 0.9 V, chopped and
+       unchopped, and a known 50 uV source checks its method.
+     - fd_offset, fd_offset_unchopped, fd_offset_check
+   * - F5
+     - The rows as first planned needed 56 transistor modulator runs, at least 300 minutes of
+       CPU against the variant's 100.
+     - serious
+     - The offset comes from the block bench, and one transistor run gives both fd_function and
+       fd_agreement.
+     - fd_mod; the README's run-time table
+   * - F6
+     - The block current budgets add to 230 uA against a 200 uA row.
+     - minor
+     - fd_current is at most 250 uA at tt.
+     - fd_current
+   * - F7
+     - The switched-capacitor CMFB gets no refresh while en is low, since the clocks stop.
+     - minor
+     - Its capacitors are reset with rst, and wake rows cover each side and the common mode.
+     - fd_wake_y1_p, _n, _cm and fd_wake_y2_p, _n, _cm
+   * - F8
+     - A CMFB refreshed in the gap before p2 samples the chopper's swap transient.
+     - minor
+     - The CMFB is refreshed by cmr in the gap before p1.
+     - fd_cmr_gap, fd_cmr_pulses, fd_pm_cmfb, the wake rows
+   * - F9
+     - ch toggled on the clk fall races p1's fall inside a gap of 5 ns.
+     - minor
+     - ch and chb are derived from p1 falling, and the phase bench prints their margins.
+     - fd_ch_lead, fd_ch_margin; the planted fault phasesfd_chopper_edge
+
 Open after this work
 --------------------
 

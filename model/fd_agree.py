@@ -29,6 +29,8 @@ def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
         level = float(os.environ["SIGNOFF_V_ID"])
+        # agree = 0 marks the points where no row reads the model, which then does not run
+        compare = os.environ.get("SIGNOFF_AGREE", "1") != "0"
         corner = fd_blocks.Corner(root, os.path.join(folder, "blocks"), os.environ)
 
         # the transistor modulator, chopped
@@ -44,12 +46,13 @@ def main():
         # the model with this corner's block parameters and no noise, through the same wake; only
         # the decks of the noiseless model run
         cpu_transistor = children_cpu()
-        params, _ = corner.parameters(noise=False)
-        cpu_decks = children_cpu() - cpu_transistor
-        image = fd_stream.compiled(root, folder)
-        modelled = bitstream.weighted_mean(
-            stream.bits(image, folder, "model", FIRST_BIT - 1 + BIT_COUNT, params, vid_dc=level, chop=1),
-            FIRST_BIT, BIT_COUNT)
+        if compare:
+            params, _ = corner.parameters(noise=False)
+            cpu_decks = children_cpu() - cpu_transistor
+            image = fd_stream.compiled(root, folder)
+            modelled = bitstream.weighted_mean(
+                stream.bits(image, folder, "model", FIRST_BIT - 1 + BIT_COUNT, params, vid_dc=level, chop=1),
+                FIRST_BIT, BIT_COUNT)
     except (KeyError, ValueError) as error:
         print(f"error: unreadable or missing setting {error}", file=sys.stderr)
         return 1
@@ -58,15 +61,18 @@ def main():
         return 1
 
     print(f"mean_transistor = {transistor:.6f}")
+    print(f"ivdda_ua = {supply:.2f}")
+    print(f"cpu_transistor_s = {cpu_transistor:.1f}")
+    print(f"err_function = {abs(transistor - density(level)):.6f}")
+    if not compare:
+        print("note: agree = 0, so the model was not run at this point")
+        return 0
     print(f"mean_model = {modelled:.6f}")
     for note in corner.notes:
         print(f"note: {note}")
     for name in ("offset1", "settle1", "settle2", "t_decide_ns"):
         print(f"param_{name} = {params[name]:.6g}")
-    print(f"ivdda_ua = {supply:.2f}")
-    print(f"cpu_transistor_s = {cpu_transistor:.1f}")
     print(f"cpu_decks_s = {cpu_decks:.1f}")
-    print(f"err_function = {abs(transistor - density(level)):.6f}")
     print(f"err_agree = {abs(transistor - modelled):.6f}")
     return 0
 

@@ -25,7 +25,7 @@ a little more.
 
 Both tt figures come from fd_cmfb_loop on the schematic, the first from a copy of its deck
 with the old load sizes, the others from `signoff sim signoff/abbdsm_fd.toml fd_cmfb_loop` at
-commit 2241d3f.
+commit 82ef2e5.
 
 CMFB error-pair headroom
 ------------------------

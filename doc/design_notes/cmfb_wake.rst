@@ -32,4 +32,4 @@ tail device (see the note on the output common mode at the first sample after re
 These figures are from the schematic. The transient is a scratch deck with the chopper and
 refresh clocks from bench sources; no project bench runs the wake of the differential
 integrators yet. The margins come from `signoff sim signoff/abbdsm_fd.toml fd_cmfb_loop` at
-commit 7009ea9.
+commit 8956b22.

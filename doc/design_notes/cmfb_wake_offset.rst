@@ -55,9 +55,9 @@ Results
 -------
 
 Wake rows, worse of the two wakes, in mV (at most 5). "Before" is commit 9b2e5a9, "after" is
-commit 7945db1, both from `signoff sim signoff/abbdsm_fd.toml fd_en_off_on` on the schematic.
+commit c2c49c3, both from `signoff sim signoff/abbdsm_fd.toml fd_en_off_on` on the schematic.
 The steady part is y1 read 5 ns before p1 falls, in a scratch copy of the deck with the inner
-nets saved and the circuit of commit 7945db1 less one 1 fF wire estimate. The rest of the y1
+nets saved and the circuit of commit c2c49c3 less one 1 fF wire estimate. The rest of the y1
 figure is the spike.
 
 .. list-table::
@@ -94,7 +94,7 @@ figure is the spike.
      - 12.97
      - 5.31
 
-The other op-amp rows at commit 7945db1 (schematic, tt and ff_hot): fd_pm_int1 96.4 and
+The other op-amp rows at commit c2c49c3 (schematic, tt and ff_hot): fd_pm_int1 96.4 and
 94.2 degrees, fd_pm_int2 90.6 and 91.0, fd_pm_cmfb 79.1 and 76.0, fd_settle_int1 166.5 and
 160.8 ns, fd_cm_ota1 4.3 and 1.4 mV, fd_cm_ota2 1.4 and 4.3 mV. At tt op-amp 1 takes 101.6 uA,
 2.4 uA more than before, and op-amp 2 57.5 uA. fd_standby is unchanged (0.86 uA at

@@ -3,7 +3,7 @@ Real-number model of the fully differential loop
 
 ``model/abbdsm_fd.sv`` is the fully differential loop's difference equations in SystemVerilog
 real numbers, run in Icarus by ``model/tb_stream_fd.sv``. It follows the single-ended model
-(``model/abbdsm.sv``, described in model.rst) in its timing, its wake and its charge equations,
+(``model/abbdsm.sv``, described in the design note on the model) in its timing, its wake and its charge equations,
 and keeps its pins with vid in place of vin and the chop pin added. Every voltage of the loop
 is differential, p minus n. With its default parameters it is the ideal loop (a1 = a2 = 1/4,
 b2 = 1/8 per side, infinite gain, no offset, no noise), and a corner's parameters reach it as a

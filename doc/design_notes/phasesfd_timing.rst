@@ -42,7 +42,7 @@ wakes of phases_timing, with en low from 2.6 us to 2.8 us, and chop low from 6.7
 en fall finds ch low and the p1 ending at 7.0 us is held.
 
 The figures below come from ``signoff sim signoff/abbdsm_fd.toml fd_phases`` at each corner on
-commit cf4de54, on the schematic. Each is the least of the run. At every corner the run gave one
+commit 2e78201, on the schematic. Each is the least of the run. At every corner the run gave one
 ch edge and one cmr pulse in every period and no ch or chb edge while held.
 
 .. list-table::
