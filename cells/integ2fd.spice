@@ -1,8 +1,8 @@
 * fully differential second integrator: a side of integ2's switches and capacitors each way
 .subckt integ2fd y1p y1n vcm vrefp vrefn vgnd sump sumn inp inn outp outn ib p1 p1b p1e p1eb p2 p2b p2p p2pb p2n p2nb cmr cmrb rst rstb en vdda vssa
 
-* unchopped: its errors are shaped by integrator 1
-xota inp inn outp outn vcm ib vdda vssa cmr cmrb rst rstb en vdda vssa otafd
+* unchopped, and with the smaller miller capacitors: its errors and noise are shaped by integrator 1
+xota inp inn outp outn vcm ib vdda vssa cmr cmrb rst rstb en vdda vssa otafd cc=30
 
 * side n takes the references crossed
 xsidep y1p vcm vrefp vrefn vgnd sump outp p1 p1b p1e p2 p2b p2p p2pb p2n p2nb rst rstb vdda vssa integ2fd_side

@@ -1,5 +1,5 @@
 * fully differential two-stage miller op-amp, chopped inside, switched-capacitor cmfb
-.subckt otafd inp inn outp outn vcm ib ch chb cmr cmrb rst rstb en vdda vssa
+.subckt otafd inp inn outp outn vcm ib ch chb cmr cmrb rst rstb en vdda vssa cc=40
 
 * enable: en powers the op-amp, rstb then releases the output stages
 xmeninvp enb en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -164,10 +164,11 @@ xmnn outn gatenn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9
 xmheadn psn hold vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpn outn gatepn psn vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* compensation, on the second-stage side of the output chopper
-xccp gatenp czp sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* compensation, on the second-stage side of the output chopper; cc is the miller capacitor's
+* side in um, 40 for op-amp 1's folded noise and smaller in op-amp 2, which then wakes faster
+xccp gatenp czp sky130_fd_pr__cap_mim_m3_1 w={cc} l={cc}
 xrzp czp outp vssa sky130_fd_pr__res_high_po w=0.7 l=3.5
-xccn gatenn czn sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xccn gatenn czn sky130_fd_pr__cap_mim_m3_1 w={cc} l={cc}
 xrzn czn outn vssa sky130_fd_pr__res_high_po w=0.7 l=3.5
 
 * class-ab gate bypass, 2 units a side. Without it the pmos gate follows the floating pair alone
