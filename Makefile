@@ -18,11 +18,17 @@ tools:
 	@scripts/tools.sh
 
 # the whole check: unit tests of the measurement code, the layouts, then signoff on every
-# configuration, then the open items; the pending list is printed whatever the verdict
+# configuration, then the open items; the pending list is printed whatever the verdict. The
+# configurations run side by side, so that the short ones fill the cores that the long
+# modulator runs leave idle; each log is printed when all have ended.
 test: tools unit layout
 	@status=0; for config in $(CONFIGS); do \
 	log=build/$$(basename $$config .toml).signoff.log; \
-	{ $(SIGNOFF) run $$config 2>&1; echo "signoff exit status $$?"; } | tee $$log; \
+	{ $(SIGNOFF) run $$config > $$log 2>&1; echo "signoff exit status $$?" >> $$log; } & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	log=build/$$(basename $$config .toml).signoff.log; \
+	cat $$log; \
 	grep -q "^signoff exit status 0$$" $$log || status=1; \
 	if grep -q "SIGNOFF FAIL" $$log; then status=1; fi; \
 	done; \

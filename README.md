@@ -186,6 +186,59 @@ are gone from the schematics of ota, integ1 and integ2, since the extracted capa
 their place. `klayout -zz -r layout/plot_integ.py`, run after `make layout`, draws
 `doc/integ1_layout.png` and `doc/integ2_layout.png` from the GDS that Magic writes.
 
+## Fully differential variant
+
+abbdsm_fd is the same loop on differential quantities, with op-amp 1 chopped. It serves the
+housekeeping inputs that need microvolt offset and a flat noise floor down to DC, such as a
+current sensed across a shunt, a bridge or a thermal diode pair, where op-amp 1's flicker noise
+and its millivolt offset limit the single-ended modulator. Its gain is in offset, low-frequency
+noise and common-mode rejection, not in SNDR: the ideal loop's quantisation noise and kT/C cap
+both variants near 91 dB. Its rows are the project's own, in signoff/abbdsm_fd.toml, at the four
+corners of the single-ended lock.
+
+```
+              vrefp, vrefn (crossed on side n)            vrefp, vrefn, vcm
+                        |                                      |
+   vinp --1k-->+--------v----------+  y1p, y1n  +--------------v-----+  y2p, y2n  +-----------+
+   vinn --1k-->| integ1fd          |===========>| integ2fd           |===========>| cmp       |--+--> bs
+               | Cs1 1 pF, Ci1 4 pF|            | Cs2, Cd2, Ci2      |            | StrongARM |  |
+               | a side            |            | a side             |            | SR latch  |  |
+               | otafd, chopped    |            | otafd, unchopped   |            +-----^-----+  |
+               +--------^----------+            +---------^----------+                  | p1     |
+                        | p1 p1e p2 p2p p2n rst ch chb cmr |                             |        |
+               +--------+----------------------------------+-----------------------------+--+     |
+   clk, en --->| phasesfd: phases, chopper flip-flop on p1 falling, cmfb refresh before p1   |<----+ d
+   chop ------>|                                                                             |
+               +-----------------------------------------------------------------------------+
+   ibias ----->| bias |---> ib1 (5 uA), ib2 (2.5 uA)
+```
+
+The loop is `y1d += (vid - vdacd)/4`, `y2d += y1d/4 - vdacd/8`, `d = y2d > 0`, with
+`vdacd` = +1.0 V when d = 1 and -1.0 V otherwise, where each differential quantity is side p
+less side n. Each side is the single-ended integrator, and side n takes the references crossed,
+so the density of bs is (1 + vid/1.0 V)/2.
+
+otafd is one PMOS input pair with two class-AB Miller output stages, each with its own floating
+control pair and replica stacks as in the single-ended op-amp. A switched-capacitor common-mode
+feedback senses the two outputs on 250 fF capacitors, is refreshed by cmr in the gap before
+p1 and is reset with rst, and sets the first stage's NMOS loads. In op-amp 1 the input chopper
+sits at the pair's gates and the output chopper between the first stage's outputs and the
+second stages' gates, so no chopper switch is in series with Ci1 and the Miller capacitors
+never swap. ch and chb change once a period, in the gap after p1 falls, while chop and en are
+high. Op-amp 2 is the same cell with its chopper held straight.
+
+| pin | direction | level |
+|---|---|---|
+| vinp, vinn | input | each through 1 kohm; common mode 0.9 V +- 0.1 V; vid = vinp - vinn from -1.0 to +1.0 V |
+| chop | input | vdda logic; high: op-amp 1 chopped; low: held straight, for comparison |
+| vdda, vssa, vrefp, vrefn, vcm, vgnd, ibias, clk, en, bs | | as in abbdsm |
+
+The summing nodes have no DC path, so their common mode settles to vgnd + 0.9 V - vin_cm within
+about 15 periods. The input common-mode range keeps them within 0.4 to 0.6 V, where op-amp 1's
+tail source and the normal-Vt summing-node and chopper switches keep their headroom at every
+corner (rows fd_tail_headroom and fd_switch_overdrive). The sinc3 decimator is the same.
+
+
 ## Getting started
 
 The project needs these tools on the machine: `signoff`, the project's sign-off command (its
@@ -202,7 +255,8 @@ make mod VIN=1.15     # the modulator on transistors at tt for one DC input; pri
 make test             # unit tests, the layouts, signoff run on every configuration, signoff/pending
 ```
 
-`make bench BENCH=int1_loop CORNER=ss_cold` runs one bench at one corner while designing, and
+`make bench BENCH=int1_loop CORNER=ss_cold` runs one bench at one corner while designing
+(`CONFIG=signoff/abbdsm_fd.toml` for the variant's benches), and
 `make layout` builds the drawn cells alone. `make schematic` netlists the xschem top level,
 which a unit test compares with cells/abbdsm.spice. `make model` runs the model bench at
 `CORNER`, `make dec-sim` the decimator's bench and `make dec-flow` its flow. Outside CI,
@@ -247,19 +301,19 @@ with en high), but that is a record of three runs and not a guarantee.
 
 | folder | contents |
 |---|---|
-| cells/ | one block a file: ota, integ1, integ2, cmp, phases, bias and the top level abbdsm |
+| cells/ | one block a file: ota, integ1, integ2, cmp, phases, bias and the top level abbdsm; otafd, integ1fd, integ2fd, phasesfd and the top level abbdsm_fd of the fully differential variant |
 | xschem/ | the top level drawn in xschem, with a symbol for each block |
 | layout/ | Magic Tcl scripts of the drawn cells, and their plot scripts |
-| model/ | the real-number SystemVerilog model, its block simulations, noise budget and benches |
+| model/ | the real-number SystemVerilog models of both variants, their block simulations, the noise budget and the model and agreement benches |
 | rtl/ | the sinc3 decimator |
 | flow/ | the decimator's flow configuration and constraints |
 | crossings/ | the configuration of the five crossings, run by `make crossings` |
 | records/ | the configuration of the power ramp and mismatch records, run by `make power-ramp` and `make mismatch` |
 | scripts/ | the tool check, the decimator's bench and flow scripts, the DC transfer, the datasheet table and area estimate, and the run-time table |
 | benches/ | ngspice decks, one a bench, and the Icarus benches |
-| meas/ | measurement code run after the decks: weighted mean, SNDR, drive ratio, settling time, noise contributors, wake figures and standby current, phase generator timing; the command benches of current-source headroom and capacitor ratios |
+| meas/ | measurement code run after the decks: weighted mean, SNDR, drive ratio, settling time, noise contributors, wake figures and standby current, phase generator timing; the command benches of current-source headroom and capacitor ratios; for the variant, its offset drift, settling after a chopper swap, headroom, wake of each side and phase timing |
 | tests/ | unit tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the configurations, the locked limits and the pending list |
+| signoff/ | the configurations (abbdsm, integ1, integ2 and the variant abbdsm_fd), the locked limits and the pending list |
 | doc/ | the datasheet, the decimator, the design review, the design notes, the crossings record and the plots |
 
 ## Run time
