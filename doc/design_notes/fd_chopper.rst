@@ -17,7 +17,12 @@ sample of y1 on Cs2 are both taken before the swap, at p1e falling, so integrato
 1's offset only as a square wave at half the clock rate. cmr, the CMFB refresh, is a pulse in
 the other gap, after p2 falls and before p1e rises, so the refresh never samples the swap.
 
-EDGES_TABLE
+In the CI run of commit 206d0a3 (fd_phases, schematic, the generator loaded with the gate
+loads of both sides), ch and chb changed at least 4.45 ns after p1 fell and at least 5.62 ns
+before p2, p2p or p2n rose, both at ff_hot, and cmr cleared p2's fall and the rise of p1e and
+p1 by at least 2.36 ns (ff_hot). Every period at every corner had one ch edge and one cmr
+pulse, and ch did not move while chop was low or rst high. At ss_hot, the slowest corner, the
+same margins were 9.33, 9.86 and 4.85 ns.
 
 Residual offset
 ---------------
@@ -125,17 +130,66 @@ device of each replica stack, which was not run on its own. Together the contrib
 
 The top sources and bottom sinks are crossed by a chopper of their own, driven by ch and chb with
 the output chopper, so that their current difference changes side with the first stage's and
-is modulated with it. With 5 mV in series with the gate of xmtopp, the nominal chopped offset
-fell from -1847 uV to 0.38 uV, and the reading with chop low stayed at -933 uV. The 20-sample
-run of fd_offset at tt with this change gave a chopped sigma of 414 uV and 2483 uV with chop
-low (the new devices reorder the mismatch draws, so every sample is another draw), and 50.71 uV
-for the check source. The remaining 414 uV agrees with the 405 uV estimated for the stacks and
-output devices. The loop rows at tt moved by less than 0.2 degree (fd_pm_int1 96.3, fd_pm_int2
-90.6, fd_pm_cmfb 80.4 degrees) and the op-amp currents by less than 0.1 uA.
+is modulated with it. Its switches are normal-Vt devices of W = 1 um and L = 0.15 um, PMOS at
+the PMOS gates (near 1.4 V at tt) and NMOS at the NMOS gates (near 0.57 V), each in series with
+a current source. On a scratch copy of the cell with lvt PMOS switches in place of the
+normal-Vt ones, 5 mV in series with the gate of xmtopp moved the nominal chopped offset from
+-1847 uV to 0.38 uV, while the reading with chop low stayed at -933 uV, and a 20-sample run of
+fd_offset at tt gave a chopped sigma of 414 uV (2483 uV with chop low; the added devices
+reorder the mismatch draws, so every sample is another draw). That agrees with the 405 uV
+estimated above for the stacks and the output devices. A DC estimate on otafd alone (operating
+points of 12 mismatch seeds, each solved with the chopper straight and crossed, the residual
+taken as the mean of the two input offsets) gave 315 uV rms before this chopper and 179 uV
+after it, about half of what the bench reads, in line with the factor of two above.
+
+With the cell as it stands (normal-Vt source and sink switches, the wake and noise changes of
+the design notes on the output common mode at the first sample after reset and on the folded
+noise of the differential op-amp 1), the CI run of commit 206d0a3 read a chopped sigma of
+348.6 uV over the 20 fixed-seed samples at tt and 2029 uV with chop low, and 50.785 uV for the
+50 uV check source on the nominal circuit. Chopping therefore cuts integrator 1's offset by a
+factor of 5.8 only.
 
 The stacks and the output devices set the second-stage gate levels, and reach the input through
 the first stage's gain, about 60 (gm 134 uS against an output conductance of 2.2 uS a side).
 Device area alone cannot close the gap to 20 uV, since a factor of 20 in sigma needs 400 times
-the area at L = 0.35 um. The row needs a first-stage gain about 40 times higher (a cascoded
-first stage), and then the input chopper's charge injection mismatch, 14 uV, must be reduced as
-well. Neither has been tried.
+the area at L = 0.35 um. Loads at L = 4 um raise the first stage's gain to 74 and gave 135 uV
+rms in the DC estimate, at a common-mode loop margin of 67.8 degrees at tt and 63.3 at ff_hot,
+and were not adopted. The row needs a first-stage gain about 40 times higher, which a cascode
+on the loads alone cannot give, since the input pair's own output resistance then limits the
+gain to about 140. A cascoded pair as well, or a third gain stage inside the choppers, is the
+likely way, and then the input chopper's charge injection mismatch, 14 uV, must be reduced as
+well. Neither has been tried, so fd_offset stays open.
+
+In-band noise
+-------------
+
+The model multiplies op-amp 1's offset and its low-frequency noise by the chopper's sign, so
+with chop high both move to half the clock rate, where the sinc3 decimator has a zero (design
+note on the model of the fully differential loop). In the CI run of commit 206d0a3 the fd_model
+bench gave, for noise seed 1, which was the worst of the three seeds at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Chopped
+     - Chop low
+   * - tt
+     - 89.34 dB
+     - 88.10 dB
+   * - ss_cold
+     - 89.55 dB
+     - 89.36 dB
+   * - ss_hot
+     - 88.64 dB
+     - 87.84 dB
+   * - ff_hot
+     - 88.42 dB
+     - 87.16 dB
+
+The chopper gains 0.2 to 1.3 dB of SNDR. The gain is small because op-amp 1's in-band flicker
+is small against the noise that does not depend on the chopper: the white noise above half the
+clock rate that the end of p2 folds into the band (148.8 uV a sample at tt, about 9.4 uV in
+the band) and kT/C (128.8 uV a sample at tt). The model holds no offset on the schematic, so
+the chopper's effect on offset shows only in the block bench above. These are figures of the
+model, with parameters from block benches on the schematic at each corner.

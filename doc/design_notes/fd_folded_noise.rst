@@ -95,8 +95,9 @@ step 2, gave about 1 % at ss_hot.
 Results
 -------
 
-The final otafd, from `signoff sim signoff/abbdsm_fd.toml BENCH --corner CORNER` at commit
-99a807a, on the schematic:
+The changed otafd, from `signoff sim signoff/abbdsm_fd.toml BENCH --corner CORNER` on the
+schematic, on the cell of commit 475fffc with the three changes above and before the wake
+changes of the design note on the output common mode at the first sample after reset:
 
 .. list-table::
    :header-rows: 1
@@ -149,3 +150,14 @@ each side) and of the bench's reference resistors. sigma_ktc holds the kT/C of p
 That part is 45.2 uV of the final 148.8 uV at tt (9.2 % of the power), and 50.4 uV of the
 first 285.9 uV (3.1 %). Counting only otafd's devices would give 141.8 uV at tt. The model
 still counts it in both terms, which errs on the safe side by 0.4 dB of sigma_fold at tt.
+
+Op-amp 2
+--------
+
+otafd also serves op-amp 2, and with the 40 um Miller capacitors its wake slowed: in a
+whole-configuration run of commit f57d53d, with the wake changes and these three, y2 was 123 mV from vcm at the
+end of the first p1 at ss_cold and 17.5 mV at ss_hot (rows fd_wake_y2_*, at most 5 mV). Op-amp
+2's noise is shaped by the loop, so integ2fd now places otafd with cc = 30, the former 30 um
+capacitors, and keeps the halved nulling resistors and the gate bypass. With that, y2 read
+0.52 mV at tt, 3.81 mV at ss_cold, 1.93 mV at ss_hot and 5.48 mV at ff_hot, fd_pm_int2 stayed at
+80.0 deg or more, and fd_sndr was 88.42 dB at ff_hot (CI run of commit 206d0a3).

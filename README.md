@@ -224,8 +224,10 @@ feedback senses the two outputs on 250 fF capacitors, is refreshed by cmr in the
 p1 and is reset with rst, and sets the first stage's NMOS loads. In op-amp 1 the input chopper
 sits at the pair's gates and the output chopper between the first stage's outputs and the
 second stages' gates, so no chopper switch is in series with Ci1 and the Miller capacitors
-never swap. ch and chb change once a period, in the gap after p1 falls, while chop and en are
-high. Op-amp 2 is the same cell with its chopper held straight.
+never swap. A third chopper swaps the class-AB stages' top sources and bottom sinks between the
+sides with the output chopper. ch and chb change once a period, in the gap after p1 falls,
+while chop and en are high. Op-amp 2 is the same cell with its choppers held straight and
+smaller Miller capacitors (30 um against 40 um a side), since its noise is shaped by the loop.
 
 | pin | direction | level |
 |---|---|---|
@@ -238,6 +240,60 @@ about 15 periods. The input common-mode range keeps them within 0.4 to 0.6 V, wh
 tail source and the normal-Vt summing-node and chopper switches keep their headroom at every
 corner (rows fd_tail_headroom and fd_switch_overdrive). The sinc3 decimator is the same.
 
+
+### Results of the variant
+
+The figures below come from the `.ci/run` of commit 206d0a3 on a clean clone with an empty
+HOME. Every block of the variant is simulated from its netlist, with junction areas and
+estimated wire loads, since none is drawn yet; the view column says "schematic" for a block
+bench, "modulator" for the whole variant on transistors and "model" for the real-number model
+with parameters from block benches at the same corner. Each figure is the worst of the four
+corners unless the row names one. In that run signoff gave SIGNOFF OPEN for abbdsm_fd: every
+failed row stands in signoff/pending, and both planted faults were caught.
+
+| row | limit | figure | worst at | view |
+|---|---|---|---|---|
+| fd_function_tt, error of the weighted mean at vid = -0.8, 0 and +0.6 V | at most 0.02 | 0.0013 | tt, -0.8 V | modulator |
+| fd_function, the same at vid = 0.3 V | at most 0.02 | 0.0015 | tt | modulator |
+| fd_agreement, model against transistors at vid = 0.3 V | at most 0.005 | 0.00095 | tt, ss_cold, ss_hot | model and modulator |
+| fd_current, analog supply at tt | at most 250 uA | 165.7 uA | tt, 0 V | modulator |
+| fd_sndr, -3 dBFS near 500 Hz, worst of three noise seeds, chopped | at least 88 dB | 88.42 dB | ff_hot | model |
+| fd_offset, integrator 1 chopped, sigma of 20 samples at tt | at most 20 uV | 348.6 uV, missed | tt | schematic |
+| fd_offset_unchopped, the same with chop low (stretch) | at most 2000 uV | 2029 uV, missed | tt | schematic |
+| fd_offset_check, a 50 uV source read by the offset bench | 45 to 55 uV | 50.79 uV | tt | schematic |
+| fd_pm_int1, integrator 1 differential loop, p1 and p2, three levels | at least 55 deg | 86.0 deg | ss_cold | schematic |
+| fd_pm_int2, integrator 2 differential loop | at least 55 deg | 80.0 deg | ss_cold | schematic |
+| fd_pm_cmfb, integrator 1 common-mode loop, holding and refreshed | at least 55 deg | 79.8 deg | ff_hot | schematic |
+| fd_settle_int1, 0.1 % of a -0.5 V step from y1d = +0.8 V after a chopper swap | at most 450 ns | 318 ns | ss_hot | schematic |
+| fd_cm_ota1 and fd_cm_ota2, output common mode from vcm over the swing | at most 50 mV | 7.9 and 5.6 mV | ss_cold | schematic |
+| fd_ota1_current and fd_ota2_current, op-amp supply at tt | at most 120 and 60 uA | 101.6 and 57.5 uA | tt | schematic |
+| fd_tail_headroom, op-amp 1 tail, vin_cm = 0.8 and 1.0 V | at least 50 mV | 135 mV | ss_cold, 0.8 V | schematic |
+| fd_switch_overdrive, summing-node and input chopper switches | at least 50 mV | 105 mV | ss_cold, 0.8 V | schematic |
+| fd_ch_lead and fd_ch_margin, ch edges after p1 falls and before p2 rises | at least 1 ns | 4.45 and 5.62 ns | ff_hot | schematic |
+| fd_cmr_gap, cmr clear of p2 falling and p1e, p1 rising | at least 1 ns | 2.36 ns | ff_hot | schematic |
+| fd_ch_toggles, fd_cmr_pulses, fd_ch_hold | one a period, none while held | as required | every corner | schematic |
+| fd_gap12 and fd_gap21, non-overlap gaps | 5 to 30 ns | 9.44 to 19.3 ns | ff_hot, ss_hot | schematic |
+| fd_p1e_lead and fd_wake_race | at least 3 ns | 7.30 and 9.67 ns | ff_hot | schematic |
+| fd_wake1_first_p1 and fd_wake2_first_p1 | 1.0 to 2.03 periods | 1.1105 to 1.7218 | | modulator |
+| fd_wake_y1_p, _n, _cm, y1 from vcm after the first p1 | at most 5 mV | 10.92 mV, missed | ff_hot | modulator |
+| fd_wake_y2_p, _n, _cm, y2 from vcm after the first p1 | at most 5 mV | 5.48 mV, missed | ff_hot | modulator |
+| fd_bs_en_low, bitstream while en is low | at most 0.1 V | 0.0000 V | every corner | modulator |
+| fd_standby, vdda current while en is low | at most 1 uA | 0.856 uA | ff_hot | modulator |
+
+The wake rows are met at tt, ss_cold and ss_hot (y1 at most 1.43 mV, y2 at most 3.81 mV) and
+missed at ff_hot, where a steady offset of the CMFB and the charge of integrator 2's sampling
+switches at the p1 fall move both outputs' common mode (design note on the output common mode
+at the first sample after reset). The offset rows are missed because the class-AB second
+stages' offset reaches the input past the choppers through a first-stage gain of about 60
+(design note on the op-amp 1 chopper). The worst SNDR seed gave 88.42 dB at ff_hot, 88.64 dB
+at ss_hot, 89.34 dB at tt and 89.55 dB at ss_cold, and the same seed with chop low 0.2 to 1.3
+dB less. fd_function holds the end points at tt alone, and 0.3 V at every corner, to keep the
+transistor runs within the variant's CPU (in signoff/pending).
+
+The planted faults are caught. A chopper flip-flop clocked from clk in place of p1 moves the ch
+edges ahead of p1's fall (fd_ch_lead -2.69 to -5.60 ns) and fails at every corner, and CMFB
+loads of sixteen times their gate area bring fd_pm_cmfb to 40.7 to 47.0 deg at the four
+corners.
 
 ## Getting started
 
