@@ -374,6 +374,44 @@ with en high), but that is a record of three runs and not a guarantee.
 
 ## Run time
 
+The variant's configuration, run alone with `signoff run signoff/abbdsm_fd.toml` at commit
+aeac987 (the variant's code of commit 206d0a3) on 8 cores, took 29 min 16 s and 190.2 minutes
+of CPU (11,349 s user and 64 s system, from `/usr/bin/time -v`), against the variant's budget
+of 100 minutes, which is missed (in signoff/pending). Each run is one ngspice or Icarus process
+on one core, eight at a time, and the runs add up to 181.1 minutes:
+
+| bench | runs | minutes, all runs | longest run, minutes |
+|---|---|---|---|
+| fd_mod | 7 | 82.4 | 13.6 |
+| fd_offset | 21 | 51.2 | 2.9 |
+| fd_headroom | 8 | 16.1 | 2.5 |
+| fd_model | 4 | 16.0 | 4.2 |
+| fd_phases | 4 | 4.3 | 1.1 |
+| fd_en_off_on | 4 | 3.4 | 0.9 |
+| fd_cmfb_loop | 4 | 2.5 | 0.8 |
+| fd_int1_loop | 4 | 2.3 | 0.7 |
+| fd_settle_int1 | 4 | 2.1 | 0.6 |
+| fd_int2_loop | 4 | 0.8 | 0.2 |
+
+The seven transistor modulator runs of fd_mod, 82 us each, took 9.5 to 9.9 minutes of CPU each
+with eight runs at a time, and the four at vid = 0.3 V also run the noiseless model's block
+decks, 2.7 to 3.7 minutes a run. A first version of the cells took 5.5 minutes in the same deck
+at tt, with one other run beside it. fd_offset's 21 runs of integrator 1 with its load and the phase generator for
+26.6 us take about 2.4 minutes each. The variant's rows need these runs as they stand, so the
+budget needs cheaper runs (fewer periods, or a run that serves more rows), which were not made.
+
+The `.ci/run` of commit 206d0a3 on a clean clone with an empty HOME, with the four
+configurations side by side on 8 cores, started at 11:24 UTC. When this was written, 1 h 16 min
+later, integ1 and integ2 had given SIGNOFF PASS, abbdsm_fd SIGNOFF OPEN (every failed row in
+signoff/pending, both planted faults caught, and every value equal, row for row, to the run
+above), and abbdsm was still running its agreement bench. That run's exit status, its whole
+wall time and CPU, and abbdsm's verdict are therefore not recorded here. The whole CI's aim of
+40 minutes on 8 cores is missed, by the abbdsm_fd part alone and by the whole run (in
+signoff/pending). Side by side, the variant's runs took 2.5 to 3 times the time of the run
+above, since sixteen processes shared the eight cores.
+
+The single-ended configurations, as run alone before the variant existed:
+
 The modulator bench runs the transistor modulator for 162 us with KLU, a 20 ns maximum time
 step and reltol 1e-4 (see the design note on simulation accuracy). The figures below come from
 the `.ci/run` of commit f318285 on a clean clone with an empty HOME, on 8 cores with nothing
