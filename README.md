@@ -401,14 +401,13 @@ at tt, with one other run beside it. fd_offset's 21 runs of integrator 1 with it
 budget needs cheaper runs (fewer periods, or a run that serves more rows), which were not made.
 
 The `.ci/run` of commit 206d0a3 on a clean clone with an empty HOME, with the four
-configurations side by side on 8 cores, started at 11:24 UTC. When this was written, 1 h 16 min
-later, integ1 and integ2 had given SIGNOFF PASS, abbdsm_fd SIGNOFF OPEN (every failed row in
-signoff/pending, both planted faults caught, and every value equal, row for row, to the run
-above), and abbdsm was still running its agreement bench. That run's exit status, its whole
-wall time and CPU, and abbdsm's verdict are therefore not recorded here. The whole CI's aim of
-40 minutes on 8 cores is missed, by the abbdsm_fd part alone and by the whole run (in
-signoff/pending). Side by side, the variant's runs took 2.5 to 3 times the time of the run
-above, since sixteen processes shared the eight cores.
+configurations side by side on 8 cores, exited with status 0 in 1 h 23 min 44 s and took
+639.2 minutes of CPU (38,137 s user and 215 s system, from `/usr/bin/time -v`). abbdsm, integ1
+and integ2 gave SIGNOFF PASS (abbdsm 39 of 39 rows and 3 of 3 faults) and abbdsm_fd SIGNOFF
+OPEN, with every failed row in signoff/pending, both planted faults caught and every value
+equal, row for row, to the run above. The whole CI's aim of 40 minutes on 8 cores is missed
+(in signoff/pending). Side by side, the variant's runs took 2.5 to 3 times the time of the run
+above, since sixteen processes shared the eight cores, and CPU time rose with them.
 
 The single-ended configurations, as run alone before the variant existed:
 
