@@ -259,10 +259,11 @@ where the last column says otherwise.
      - Every bench that needs ib takes it from the bias block.
      - The benches.
    * - C8
-     - The drive ratios divide by the whole op-amp 1 supply current, while the row names the
+     - The drive ratios divide by the whole op-amp 1 supply current, while the rows named the
        output stage's quiescent current.
      - minor
-     - None in the circuit: the harder figure is kept. The README says which current divides.
+     - None in the circuit: the harder figure is kept. Both rows' text names op-amp 1's whole
+       quiescent supply current, as the README and the datasheet say.
      - README, section Results.
 
 Review of the reset change

@@ -97,7 +97,8 @@ rest (59 uA at tt), not by the output stage's quiescent current alone (about 24 
 are the harder figures. The current row counts the current from vdda alone. The 10 uA
 reference that the bench sources into ibias flows through the bias block's NMOS diode to vssa
 and is not part of it, and the same holds for the standby current row. The noise figure is a
-.noise estimate of op-amp 1 with integrator 1 frozen in p2, since ngspice has no periodic noise
+.noise estimate of op-amp 1 with integrator 1 frozen in p2 and op-amp 1's inverting input held
+for AC, so that the figure is the op-amp's own noise, since ngspice has no periodic noise
 analysis and its devices are silent in transient. The model's noise sequences are sized from
 the closed-loop density of the same kind of estimate.
 
