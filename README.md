@@ -410,6 +410,14 @@ equal, row for row, to the run above. The whole CI's aim of 40 minutes on 8 core
 (in signoff/pending). Side by side, the variant's runs took 2.5 to 3 times the time of the run
 above, since sixteen processes shared the eight cores, and CPU time rose with them.
 
+The `.ci/run` of commit 5d588a4, which differs from commit 206d0a3 in documents and in the text
+of two rows alone, ran the same way and exited with status 0 in 1 h 43 min 13 s, with 785.4
+minutes of CPU (46,897 s user and 229 s system, from `/usr/bin/time -v`). Its verdicts and
+pending keys are those above, and the datasheet table, regenerated from it, shows the same
+figures as the run of commit b5d8f7c. Its runs' spans from `scripts/run_times.py` were longer
+throughout (fd_mod 236.0 and mod 383.5 run-minutes); where the extra 146 minutes of CPU went was
+not traced. It is 17 minutes under CI's 120-minute limit.
+
 The single-ended configurations, as run alone before the variant existed:
 
 The modulator bench runs the transistor modulator for 162 us with KLU, a 20 ns maximum time
