@@ -211,7 +211,7 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 of the clocked circuit is an estimate from .noise. noise_ota1 is the input-referred noise of
 op-amp 1 from 92 Hz to 2 kHz, from a .noise analysis of integ1 frozen in p2 with out held at
 0.9 V by a DC-only path, with op-amp 1's inverting input held for AC, so that the figure is the
-op-amp's own noise, and ib from the bias block.
+op-amp's own noise with that of the bias block, which gives ib.
 
 source_headroom is the least Vds less Vdsat over the current sources of op-amp 1: the tail, the
 mirror load's output side, the class-AB top source and bottom sink, and the sources and sink

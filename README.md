@@ -98,7 +98,8 @@ are the harder figures. The current row counts the current from vdda alone. The 
 reference that the bench sources into ibias flows through the bias block's NMOS diode to vssa
 and is not part of it, and the same holds for the standby current row. The noise figure is a
 .noise estimate of op-amp 1 with integrator 1 frozen in p2 and op-amp 1's inverting input held
-for AC, so that the figure is the op-amp's own noise, since ngspice has no periodic noise
+for AC, so that the figure is the op-amp's own noise with that of the bias block, which gives
+its ib, since ngspice has no periodic noise
 analysis and its devices are silent in transient. The model's noise sequences are sized from
 the closed-loop density of the same kind of estimate.
 
@@ -401,32 +402,39 @@ at tt, with one other run beside it. fd_offset's 21 runs of integrator 1 with it
 26.6 us take about 2.4 minutes each. The variant's rows need these runs as they stand, so the
 budget needs cheaper runs (fewer periods, or a run that serves more rows), which were not made.
 
-The `.ci/run` of commit 206d0a3 on a clean clone with an empty HOME, with the four
-configurations side by side on 8 cores, exited with status 0 in 1 h 23 min 44 s and took
-639.2 minutes of CPU (38,137 s user and 215 s system, from `/usr/bin/time -v`). abbdsm, integ1
-and integ2 gave SIGNOFF PASS (abbdsm 39 of 39 rows and 3 of 3 faults) and abbdsm_fd SIGNOFF
-OPEN, with every failed row in signoff/pending, both planted faults caught and every value
-equal, row for row, to the run above. The whole CI's aim of 40 minutes on 8 cores is missed
-(in signoff/pending). Side by side, the variant's runs took 2.5 to 3 times the time of the run
-above, since sixteen processes shared the eight cores, and CPU time rose with them.
+Each row below is a `.ci/run` on a clean clone with an empty HOME on 8 cores, timed by GNU time
+(`/usr/bin/time -v`): its elapsed wall-clock time, and its user and system seconds, whose sum is
+the CPU time. Since commit 206d0a3 the four configurations run side by side; the runs before it
+had the three single-ended ones, and the rows stand in the order of the commits. A CI run may take at most 120
+minutes. The specification's aim of 30 minutes, the project's aim of 40 minutes on 8 cores and
+the architecture plan's 180 minutes of CPU are missed, and are in signoff/pending as ci_budget.
+The exit status of the first two runs was not written down when they were made.
 
-The `.ci/run` of commit 5d588a4, which differs from commit 206d0a3 in documents and in the text
-of two rows alone, ran the same way and exited with status 0 in 1 h 43 min 13 s, with 785.4
-minutes of CPU (46,897 s user and 229 s system, from `/usr/bin/time -v`). Its verdicts and
-pending keys are those above, and the datasheet table, regenerated from it, shows the same
-figures as the run of commit b5d8f7c. Its runs' spans from `scripts/run_times.py` were longer
-throughout (fd_mod 236.0 and mod 383.5 run-minutes); where the extra 146 minutes of CPU went was
-not traced. It is 17 minutes under CI's 120-minute limit.
+| commit | configurations | exit status | wall clock (h:mm:ss) | user (s) | system (s) | CPU (min) |
+|---|---|---|---|---|---|---|
+| b5d8f7c | abbdsm, integ1, integ2 | not recorded | 0:39:47 | 16,912 | 111 | 283.7 |
+| b1b6592 | abbdsm, integ1, integ2 | not recorded | 0:31:54 | 13,708 | 94 | 230.0 |
+| f318285 | abbdsm, integ1, integ2 | 0 | 0:40:34 | 17,149 | 111 | 287.7 |
+| 206d0a3 | all four | 0 | 1:23:44 | 38,137 | 215 | 639.2 |
+| 5d588a4 | all four | 0 | 1:43:13 | 46,897 | 229 | 785.4 |
+
+In the runs of commits 206d0a3 and 5d588a4, abbdsm, integ1 and integ2 gave SIGNOFF PASS (abbdsm
+39 of 39 rows and 3 of 3 faults) and abbdsm_fd SIGNOFF OPEN, with every failed row in
+signoff/pending and both planted faults caught. The variant's values of 206d0a3 were equal, row
+for row, to those of its run alone above. Side by side, the variant's runs took 2.5 to 3 times
+the time of that run, since sixteen processes shared the eight cores, and CPU time rose with
+them. Commit 5d588a4 differs from 206d0a3 in documents, one pending reason and the text of two
+rows alone; the datasheet table, regenerated from its run, shows the same figures as the run of
+commit b5d8f7c. Its runs' spans from `scripts/run_times.py` were longer throughout (fd_mod 236.0
+and mod 383.5 run-minutes); where its extra 146 minutes of CPU went was not traced.
 
 The single-ended configurations, as run alone before the variant existed:
 
 The modulator bench runs the transistor modulator for 162 us with KLU, a 20 ns maximum time
 step and reltol 1e-4 (see the design note on simulation accuracy). The figures below come from
-the `.ci/run` of commit f318285 on a clean clone with an empty HOME, on 8 cores with nothing
-else running. It exited with status 0 in 40 min 34 s and took 287.7 minutes of CPU (17,149 s
-user and 111 s system, from `/usr/bin/time -v`), and gave the same value in every row as the
-run of commit b5d8f7c that the results above come from. CI's aims of 180 minutes of CPU and 30
-minutes on 8 cores are not met.
+the `.ci/run` of commit f318285 (in the table above), on 8 cores with nothing else running,
+which gave the same value in every row as the run of commit b5d8f7c that the results above come
+from.
 
 The run times of each bench come from `python3 scripts/run_times.py` on the run folders, from
 the first file of each run's folder to its last. Each run is one ngspice or Icarus process on
@@ -461,10 +469,9 @@ solved on its curve's grid interval, and the settling bench from 7.4 to 3.0 minu
 setting (16.8 to 7.0 in agree). The 20 ns step takes a fifth fewer time points in a modulator
 run, and the standby change adds 3 % more Newton iterations (both on a 22 us copy of the deck).
 
-CPU time is not repeatable on this machine. Two more clean-clone runs of the same code gave the
-same values in every row: commit b5d8f7c in 39 min 47 s and 283.7 minutes of CPU (16,912 s user
-and 111 s system), and commit b1b6592 in 31 min 54 s and 230.0 minutes (13,708 s user and 94 s
-system), whose modulator runs took 5.5 to 7.8 minutes each. The same 22 us deck took 52.6 s and
+CPU time is not repeatable on this machine. The clean-clone runs of commits b5d8f7c and b1b6592
+(in the table above) ran the same code as f318285 and gave the same values in every row; the
+modulator runs of b1b6592 took 5.5 to 7.8 minutes each. The same 22 us deck took 52.6 s and
 68.4 s of CPU in two runs one after the other with nothing else running.
 
 The modulator configuration's rows took 2280 s of the wall time and its three planted faults
