@@ -19,16 +19,12 @@ tools:
 
 # the whole check: unit tests of the measurement code, the layouts, then signoff on every
 # configuration, then the open items; the pending list is printed whatever the verdict. The
-# configurations run side by side, so that the short ones fill the cores that the long
-# modulator runs leave idle; each log is printed when all have ended.
+# configurations run one after another, so that each ngspice run has a core to itself and stays
+# well inside the time-out that signoff gives a run (30 minutes for a modulator run of about 10)
 test: tools unit layout
 	@status=0; for config in $(CONFIGS); do \
 	log=build/$$(basename $$config .toml).signoff.log; \
-	{ $(SIGNOFF) run $$config > $$log 2>&1; echo "signoff exit status $$?" >> $$log; } & \
-	done; wait; \
-	for config in $(CONFIGS); do \
-	log=build/$$(basename $$config .toml).signoff.log; \
-	cat $$log; \
+	{ $(SIGNOFF) run $$config 2>&1; echo "signoff exit status $$?"; } | tee $$log; \
 	grep -q "^signoff exit status 0$$" $$log || status=1; \
 	if grep -q "SIGNOFF FAIL" $$log; then status=1; fi; \
 	done; \

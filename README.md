@@ -404,19 +404,23 @@ budget needs cheaper runs (fewer periods, or a run that serves more rows), which
 
 Each row below is a `.ci/run` on a clean clone with an empty HOME on 8 cores, timed by GNU time
 (`/usr/bin/time -v`): its elapsed wall-clock time, and its user and system seconds, whose sum is
-the CPU time. Since commit 206d0a3 the four configurations run side by side; the runs before it
-had the three single-ended ones, and the rows stand in the order of the commits. A CI run may take at most 120
-minutes. The specification's aim of 30 minutes, the project's aim of 40 minutes on 8 cores and
-the architecture plan's 180 minutes of CPU are missed, and are in signoff/pending as ci_budget.
-The exit status of the first two runs was not written down when they were made.
+the CPU time. The rows stand in the order of the commits. The first three runs had the three
+single-ended configurations, one after another. From commit 206d0a3 to commit 4ae832c,
+`make test` ran all four side by side, and the run of 4ae832c failed on a time-out (see the
+design note on configurations run side by side); it now runs them one after another again. A
+CI run may take at most 120 minutes. The specification's aim of 30 minutes, the project's aim
+of 40 minutes on 8 cores and the architecture plan's 180 minutes of CPU are missed, and are in
+signoff/pending as ci_budget. The exit status of the first two runs was not written down when
+they were made.
 
 | commit | configurations | exit status | wall clock (h:mm:ss) | user (s) | system (s) | CPU (min) |
 |---|---|---|---|---|---|---|
 | b5d8f7c | abbdsm, integ1, integ2 | not recorded | 0:39:47 | 16,912 | 111 | 283.7 |
 | b1b6592 | abbdsm, integ1, integ2 | not recorded | 0:31:54 | 13,708 | 94 | 230.0 |
 | f318285 | abbdsm, integ1, integ2 | 0 | 0:40:34 | 17,149 | 111 | 287.7 |
-| 206d0a3 | all four | 0 | 1:23:44 | 38,137 | 215 | 639.2 |
-| 5d588a4 | all four | 0 | 1:43:13 | 46,897 | 229 | 785.4 |
+| 206d0a3 | all four, side by side | 0 | 1:23:44 | 38,137 | 215 | 639.2 |
+| 5d588a4 | all four, side by side | 0 | 1:43:13 | 46,897 | 229 | 785.4 |
+| 4ae832c | all four, side by side | 2 (abbdsm SIGNOFF FAIL: a mod run timed out) | 1:43:48 | 47,231 | 225 | 790.9 |
 
 In the runs of commits 206d0a3 and 5d588a4, abbdsm, integ1 and integ2 gave SIGNOFF PASS (abbdsm
 39 of 39 rows and 3 of 3 faults) and abbdsm_fd SIGNOFF OPEN, with every failed row in
@@ -426,7 +430,10 @@ the time of that run, since sixteen processes shared the eight cores, and CPU ti
 them. Commit 5d588a4 differs from 206d0a3 in documents, one pending reason and the text of two
 rows alone; the datasheet table, regenerated from its run, shows the same figures as the run of
 commit b5d8f7c. Its runs' spans from `scripts/run_times.py` were longer throughout (fd_mod 236.0
-and mod 383.5 run-minutes); where its extra 146 minutes of CPU went was not traced.
+and mod 383.5 run-minutes); where its extra 146 minutes of CPU went was not traced. In the run of
+4ae832c, three of the four mod runs at 1.15 V had not finished in the 30 minutes that signoff
+gives a deck, so dc_115, function_tt and function_corners failed; every value that it gave was
+equal to the run of 5d588a4.
 
 The single-ended configurations, as run alone before the variant existed:
 
